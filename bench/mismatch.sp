@@ -1,0 +1,34 @@
+figslope core and bias: 0.1 ns and 1.5 ns conversions for the mismatch samples
+.include spice/core.spice
+.include spice/figslope_analog.spice
+
+* SUPPLIES
+VDDA VDDA 0 {vdd}
+VPWR VPWR 0 {vdd_logic}
+
+* CONTROL
+* The logic is left out to keep the samples short. clear and sleep_held come through the kit
+* cells the logic drives them with, clear high for 12 ns between the conversions.
+Vclear clear_src 0 PWL(0 {vdd_logic} 30n {vdd_logic} 30.1n 0 100n 0 100.1n {vdd_logic} 112n {vdd_logic} 112.1n 0)
+Xclear clear_src 0 0 VPWR VPWR clear sky130_fd_sc_hd__buf_2
+Vsleep sleep_src 0 0
+Xsleep sleep_src 0 0 0 VPWR VPWR sleep_held sky130_fd_sc_hd__or2_2
+
+* START AND STOP
+Vstart start_src 0 PWL(0 0 40n 0 40.05n {vdd} 42n {vdd} 42.05n 0 140n 0 140.05n {vdd} 142n {vdd} 142.05n 0)
+Rstart start_src start 50
+Vstop stop_src 0 PWL(0 0 40.1n 0 40.15n {vdd} 42.1n {vdd} 42.15n 0 141.5n 0 141.55n {vdd} 143.5n {vdd} 143.55n 0)
+Rstop stop_src stop 50
+
+* MACRO CORE
+XDUT start stop clear sleep_held started stopped crossed VDDA 0 figslope_analog
+Xstarted started 0 0 VPWR VPWR started_logic sky130_fd_sc_hd__buf_1
+Xstopped stopped 0 0 VPWR VPWR stopped_logic sky130_fd_sc_hd__buf_1
+Xcrossed crossed 0 0 VPWR VPWR crossed_logic sky130_fd_sc_hd__buf_1
+
+.control
+save v(start) v(stop) v(crossed)
+tran 10p 360n
+write mismatch.raw v(start) v(stop) v(crossed)
+.endc
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with no simulation, in two
+rounds. The first round gave R1 to R13, each fixed in the plan. The second round gave five cases
+(S1 to S5), which were checked against the first circuit. The last column names the bench or run
+that covers each case; "not built yet" means that the test comes later and is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Source, separate cascode and two switch pairs need 1.8 to 1.95 V at ss_cold against 1.62 V,
+       so I1 falls into triode.
+     - fatal
+     - The saturated steering device is the cascode, each pair sits in a well tied to its source.
+       I1 now has one pair (S2).
+     - bench sources (row sources_margin) at every corner; ff at 1.62 V and 105 C run by hand
+   * - R2
+     - An input pair large enough for 1.5 mV of offset puts 166 fF on C1; a small one leaves 26 mV.
+     - fatal
+     - First stage auto-zeroed on its coupling capacitors while the ramps are held; a third
+       stage auto-zeroed too; input devices of about 6 fF each.
+     - bench comparator (rows comparator_offset over 30 samples, cin_ff printed)
+   * - R3
+     - The array gate clamped to VDDA in sleep settles with a 36 to 44 ns time constant at wake.
+     - fatal
+     - Eight-unit array, gate pulled to VSSA in sleep and raised from below by the diode's excess
+       current.
+     - bench wake (rows wake, first_code); bench startup (rows startup, bias_wake)
+   * - R4
+     - The comparator's input range ends at 0.22 V at ss_cold and 0.43 V at ff, 1.62 V, 105 C.
+     - serious
+     - PMOS pair in its own well, short channel, low-Vdsat tail.
+     - bench comparator (row comparator_range); ff at 1.62 V run by hand
+   * - R5
+     - Blocks drawn one by one leave the ramp routing unextracted; 10 fF on ramp1 moves the
+       stretch factor to 121.
+     - serious
+     - The core is drawn as one cell and its extraction runs in convert and mismatch.
+     - not built yet (the core is not drawn)
+   * - R6
+     - A start-up that injects whenever the core is off fights the sleep clamp with 30 to 60 uA.
+     - serious
+     - Injection is blocked while sleep_held is high.
+     - bench sleep (row sleep_current); bench startup (row bias_sleep)
+   * - R7
+     - A sleep pulse shorter than a clock can miss the logic and leave a near-zero code with valid.
+     - serious
+     - The pin sets a flag asynchronously; the clamp takes pin OR flag; no valid for a conversion
+       cut by sleep.
+     - logic bench (row logic_bench): 1 ns and 3 ns pulses, sleep during CONVERT
+   * - R8
+     - Ramps released on entering ARMED drift 6.7 mV per us at ff_hot.
+     - serious
+     - Ramps stay in reset and the comparator in auto-zero until the start latch fires.
+     - bench wake: the settled conversion follows 3 us in ARMED
+   * - R9
+     - The node between the series pairs charges at start, bending the line by 20 to 30 ps at
+       0.1 ns.
+     - serious
+     - One pair for I1 whose dump side repeats the ramp side; both gates switch together.
+     - bench convert (row linearity), intervals dense at the short end
+   * - R10
+     - VDDA and VPWR 0.36 V apart make microamps of leakage in sleep.
+     - serious
+     - One supply at two pins, joined within 50 mV.
+     - not run yet: sleep and convert with the supplies 50 mV apart
+   * - R11
+     - The intercept budget took the comparator delay at the typical slope.
+     - serious
+     - Budget at 1.3 mV/ns.
+     - bench comparator (row comparator_delay); bench convert (row intercept)
+   * - R12
+     - An ignored start whose stop comes in ARMED leaves I2 on ramp2 and a near-zero code.
+     - minor
+     - stopped reaches the logic; stopped without started is an error that runs RESET.
+     - logic bench: lone stop in ARMED, then a good conversion
+   * - R13
+     - The jitter estimate used the typical slope.
+     - minor
+     - Estimate at every corner, comparator noise held to 0.5 mV rms.
+     - bench jitter (stretch row jitter)
+   * - S1
+     - Skew between the started and stopped synchronisers lets stopped through one clock ahead of
+       started at 0.1 ns, so a legal conversion is discarded as an error.
+     - serious
+     - The error is declared only when stopped has been seen without started on two further clock
+       edges. A stop that much earlier than start gives no code.
+     - logic bench: stopped one clock ahead of started gives a code
+   * - S2
+     - With two pairs in series the node between them discharges while the converter waits, so the
+       code depends on the waiting time.
+     - serious
+     - One steering pair for I1, its ramp device on only between the start and stop latch edges,
+       its dump device at all other times.
+     - bench convert; bench wake (3 us in ARMED)
+   * - S3
+     - A wake row on integer codes at one clock phase passes a shift of nearly 2 LSB, and a signed
+       shift of -3 passes a lone maximum.
+     - serious
+     - code_shift_lsb is the magnitude of the difference between the two start-to-crossing times,
+       divided by 4 ns.
+     - bench wake; tests/test_measure.py (shift of either sign)
+   * - S4
+     - A 60 ps start delay grows to about 100 ps at ss_cold and merges start and stop at 0.1 ns.
+     - serious
+     - No start delay: start and stop pass identical latches with identical loads. The intercept
+       at tt is 85 ps without it.
+     - bench convert (rows linearity, intercept)
+   * - S5
+     - Series units in wells of their own carry 3.38 times the stack current instead of 4.
+     - serious
+     - Right for separate wells, but one common well is also off in the kit's model (7.4%, ratio
+       17.2). The units are L = 2 um and the lower two of the stack share a well of their own,
+       which gives 16.0 within 0.3% at every corner (doc/failures.rst).
+     - bench mismatch (row stretch_mismatch); bench convert (row stretch)

@@ -1,0 +1,1 @@
+"""figslope measurement and model code."""

@@ -1,0 +1,175 @@
+// Conversion control of the figslope TDC: wake sequencing, arming, counting and reset.
+module figslope_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       sleep,
+  input  logic       started,
+  input  logic       stopped,
+  input  logic       crossed,
+  output logic [7:0] code,
+  output logic       valid,
+  output logic       over,
+  output logic       ready,
+  output logic       clear,
+  output logic       sleep_flag
+);
+
+  localparam logic [3:0] WAKE_LAST  = 4'd9;   // 10 clocks in WAKE, 12 from the pin
+  localparam logic [3:0] RESET_LAST = 4'd2;   // clear held for 3 clocks
+  localparam logic [6:0] OVER_COUNT = 7'd96;
+  localparam logic [1:0] LONE_LAST  = 2'd2;   // stopped alone on 3 edges in a row
+
+  typedef enum logic [2:0] {
+    SLEEP   = 3'd0,
+    WAKE    = 3'd1,
+    ARMED   = 3'd2,
+    CONVERT = 3'd3,
+    RESET   = 3'd4
+  } state_t;
+
+  state_t     state;
+  logic [3:0] phase_count;  // clocks spent in WAKE or RESET
+  logic [6:0] count;        // clocks since the synchronised start
+  logic [1:0] lone_count;
+  logic       sleep_meta;
+  logic [1:0] started_sync;
+  logic [1:0] stopped_sync;
+  logic [1:0] crossed_sync;
+  logic       start_seen;
+  logic       stop_seen;
+  logic       cross_seen;
+  logic       finish;
+  logic       hold;
+
+  // ASYNCHRONOUS HOLD
+  // The sleep pin and the reset force SLEEP without a clock, so a pulse of any width
+  // is caught. Release is synchronous through sleep_meta and sleep_flag.
+  assign hold = sleep | ~rst_n;
+
+  // SLEEP SYNCHRONISER
+  // sleep_flag is the second stage and is high exactly while the state is SLEEP.
+  always_ff @(posedge clk or posedge hold) begin
+    if (hold) begin
+      sleep_meta <= 1'b1;
+      sleep_flag <= 1'b1;
+    end else begin
+      sleep_meta <= 1'b0;
+      sleep_flag <= sleep_meta;
+    end
+  end
+
+  // CORE SYNCHRONISERS
+  always_ff @(posedge clk or posedge hold) begin
+    if (hold) begin
+      started_sync <= 2'b00;
+      stopped_sync <= 2'b00;
+      crossed_sync <= 2'b00;
+    end else begin
+      started_sync <= {started_sync[0], started};
+      stopped_sync <= {stopped_sync[0], stopped};
+      crossed_sync <= {crossed_sync[0], crossed};
+    end
+  end
+
+  assign start_seen = started_sync[1];
+  assign stop_seen  = stopped_sync[1];
+  assign cross_seen = crossed_sync[1];
+
+  // SEQUENCE
+  always_ff @(posedge clk or posedge hold) begin
+    if (hold) begin
+      state       <= SLEEP;
+      phase_count <= 4'd0;
+      count       <= 7'd0;
+      lone_count  <= 2'd0;
+      clear       <= 1'b1;
+      ready       <= 1'b0;
+    end else begin
+      case (state)
+        SLEEP: begin
+          phase_count <= 4'd0;
+          if (!sleep_meta) state <= WAKE;
+        end
+
+        WAKE: begin
+          if (phase_count == WAKE_LAST) begin
+            state <= ARMED;
+            clear <= 1'b0;
+            ready <= 1'b1;
+          end else begin
+            phase_count <= phase_count + 4'd1;
+          end
+        end
+
+        ARMED: begin
+          // stopped may pass its synchroniser one clock ahead of started on the
+          // shortest intervals, so a lone stop counts only on three edges in a row.
+          if (start_seen) begin
+            state      <= CONVERT;
+            count      <= 7'd1;
+            lone_count <= 2'd0;
+            ready      <= 1'b0;
+          end else if (stop_seen) begin
+            if (lone_count == LONE_LAST) begin
+              state       <= RESET;
+              phase_count <= 4'd0;
+              lone_count  <= 2'd0;
+              clear       <= 1'b1;
+              ready       <= 1'b0;
+            end else begin
+              lone_count <= lone_count + 2'd1;
+            end
+          end else begin
+            lone_count <= 2'd0;
+          end
+        end
+
+        CONVERT: begin
+          if (finish) begin
+            state       <= RESET;
+            phase_count <= 4'd0;
+            clear       <= 1'b1;
+          end else begin
+            count <= count + 7'd1;
+          end
+        end
+
+        RESET: begin
+          if (phase_count == RESET_LAST) begin
+            state <= ARMED;
+            clear <= 1'b0;
+            ready <= 1'b1;
+          end else begin
+            phase_count <= phase_count + 4'd1;
+          end
+        end
+
+        default: begin
+          state       <= WAKE;
+          phase_count <= 4'd0;
+          clear       <= 1'b1;
+          ready       <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  // RESULT
+  // Kept through sleep, so over and code stand until the next conversion.
+  assign finish = (state == CONVERT) && (cross_seen || count == OVER_COUNT);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code  <= 8'd0;
+      over  <= 1'b0;
+      valid <= 1'b0;
+    end else begin
+      valid <= finish;
+      if (finish) begin
+        over <= !cross_seen;
+        code <= cross_seen ? {1'b0, count} : 8'hff;
+      end
+    end
+  end
+
+endmodule

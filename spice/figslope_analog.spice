@@ -1,0 +1,4 @@
+.subckt figslope_analog start stop clear sleep_held started stopped crossed VDDA VSSA
+Xcore start stop clear sleep_held source_gate ibias started stopped crossed VDDA VSSA core
+Xbias sleep_held source_gate ibias VDDA VSSA bias
+.ends figslope_analog

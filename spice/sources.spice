@@ -1,0 +1,156 @@
+* GATES
+* Every logic PMOS has L = 0.18 um: at ff and 105 C an off pfet of 0.15 um leaks about 0.1 uA per um,
+* one of 0.18 um about 6 nA per um.
+.subckt sources_inv a y VDDA VSSA wn=0.42 wp=0.84
+XMN y a VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP y a VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends sources_inv
+
+.subckt sources_nand2 a b y VDDA VSSA wn=0.84 wp=0.84
+XMNA y a mid VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB mid b VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMPA y a VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB y b VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends sources_nand2
+
+.subckt sources_nor2 a b y VDDA VSSA wn=0.42 wp=1.68
+XMNA y a VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB y b VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMPB upper b VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPA y a upper VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ a nearest the output, for the start edge
+.ends sources_nor2
+
+* Input a switches the device nearest the output, so the start edge meets a charged stack.
+.subckt sources_nand3 a b c y VDDA VSSA wn=1.26 wp=0.84
+XMNA y a m1 VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB m1 b m2 VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNC m2 c VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMPA y a VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB y b VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPC y c VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends sources_nand3
+
+* EDGE LATCH
+* Master-slave flip-flop with D tied high. The master node is pulled up while clk is low,
+* so a clk that is already high when clear falls sets nothing until its next rising edge.
+.subckt sources_latch clk clear q VDDA VSSA
+Xclk_b clk ck_b VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36 $ drives three gates
+Xclear_b clear clear_b VDDA VSSA sources_inv
+
+* master
+XMPM1 upper ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPM2 master clear upper VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNM master clear VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xmaster_b master master_b VDDA VSSA sources_inv
+XMNKM master master_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKM master master_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+
+* slave
+XMNS1 slave_b master s1 VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNS2 s1 ck s2 VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ timing device
+XMNS3 s2 clear_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPS1 s3 master VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPS2 slave_b ck_b s3 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPS3 slave_b clear_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xq slave_b q VDDA VSSA sources_inv wn=3 wp=8 $ drives the steering and reset gates directly
+XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+Cw_q q VSSA 2f $ wiring estimate
+.ends sources_latch
+
+.subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped ramp_reset VDDA VSSA
+
+* EDGE LATCHES
+* Identical cells with identical loads, so the start-to-stop skew is a constant.
+Xstart_latch start clear start_q VDDA VSSA sources_latch
+Xstop_latch stop clear stop_q VDDA VSSA sources_latch
+Xawake sleep_held awake VDDA VSSA sources_inv
+
+Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4
+Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
+Cw_started_b started_b VSSA 12f
+
+* OUTPUT COPIES
+* The logic and the I2 steering hang on buffered copies, so the latch nodes carry the timed loads only.
+Xstarted_out_b start_q started_out_b VDDA VSSA sources_inv
+Xstarted_out started_out_b started VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xstopped_out_b stop_q stopped_out_b VDDA VSSA sources_inv
+Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
+
+* RAMP RESET
+* Held until the start latch fires, so no leakage builds up on the ramps while the converter waits.
+* In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
+Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ nine reset gates and the auto-zero, opens two stages ahead of I1
+Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ load twin on the stop latch
+Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=3 wp=4 $ load twin of on1_b on the stop latch
+Cw_on1_twin on1_twin VSSA 5f
+Cw_twin reset_twin VSSA 10f
+
+* I1 STEERING
+* The ramp device conducts between the start and stop latch edges and the dump device at every
+* other time. Both gates follow on1_b through chains of equal delay, the ramp gate's with an
+* always-on pass gate in place of the dump gate's extra inverter, so the pair switches together
+* and the node under it stays put.
+Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=3 wp=4 $ settles well inside 0.1 ns
+XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ always on
+XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xramp1_b on1_d ramp1_b VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xgate_ramp1 ramp1_b gate_ramp1 VDDA VSSA sources_inv wn=2 wp=4 $ 20 ps edges on the steering gates
+Xon1 on1_b on1 VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xdump1_b on1 dump1_b VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xgate_dump1 dump1_b gate_dump1 VDDA VSSA sources_inv wn=2 wp=4
+
+* I2 STEERING
+* Not timed: a delay of d in I2 moves the crossing by d, which is d/129 at the input.
+Xgate_ramp2 stopped awake gate_ramp2 VDDA VSSA sources_nand2
+Xgate_dump2 awake gate_ramp2 gate_dump2 VDDA VSSA sources_nand2
+
+* SOURCE UNITS
+* Eight identical units. I1 is four in parallel and I2 four in series, so I1/I2 = 16 by geometry.
+* In one well at VDDA the kit's model gives the stack 7% less than a quarter of a unit$ with its
+* lower two units in a well of their own, tied to their upper source, it is a quarter within 0.3%
+* at every corner, for L = 2 um only.
+XU1 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Vov 0.28 V at 10 uA, L = 2 um sets the stack ratio
+XU2 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU3 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU4 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU5 n5 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU6 n6 source_gate n5 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU7 n7 source_gate n6 n6 sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n6
+XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n6
+
+* STEERING PAIRS
+* The on device has its gate at VSSA and is the cascode. Each pair sits in a well tied to its
+* own source node, which keeps |Vt| low enough for 1.62 V. The I2 pair runs at I1's current density.
+XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for little channel charge, Vsg 1.05 V at ss_cold
+XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XR1, so s1 stays put
+XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 1/16 of XR1 at the narrowest width
+XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DUMP SWITCHES
+* Open in sleep, so the dump nodes float up with the ramps and the off pairs leak nothing.
+XW1 dump1_node awake VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 uA at 30 mV
+XW2 dump2_node awake VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* RAMP2 REPLICAS
+* Eight off copies of XR1's drain on ramp2, so ramp2 carries eight times ramp1's steering junction.
+XP1 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP3 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP5 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRING ESTIMATES
+Cw_s1 s1 VSSA 5f
+Cw_s2 s2 VSSA 5f
+Cw_gate1 gate_ramp1 VSSA 3f
+Cw_dump1 gate_dump1 VSSA 3f
+Cw_reset ramp_reset VSSA 10f
+Cw_gate source_gate VSSA 20f
+Cw_started start_q VSSA 3f
+Cw_stopped stop_q VSSA 3f
+.ends sources

@@ -1,0 +1,235 @@
+import os
+import tomllib
+
+import numpy as np
+import pytest
+
+from figslope import measure
+from figslope.measure import MeasureError, code_errors, crossings, line_figures, worst
+from figslope.raw import RawFileError, read_raw
+from rawfiles import pulse_train, write_raw
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+NS = 1e-9
+
+
+def load_case():
+    with open(os.path.join(CASES, "conversions.toml"), "rb") as handle:
+        return tomllib.load(handle)
+
+
+def conversion_waves(intervals, outputs, codes, case, swap=False):
+    waves = case["waves"]
+    level, edge = waves["level"], waves["edge"] * NS
+    starts = (waves["first_start"] + waves["frame"] * np.arange(len(intervals))) * NS
+    stops = starts + np.asarray(intervals) * NS
+    if swap:
+        starts, stops = stops, starts
+    crossing = starts + np.asarray(outputs) * NS
+    strobes = crossing + 10 * NS
+    time = np.arange(0, (waves["first_start"] + waves["frame"] * len(intervals)) * NS, waves["step"] * NS)
+    vectors = {
+        "time": time,
+        "start": pulse_train(time, starts, 2 * NS, edge, level),
+        "stop": pulse_train(time, stops, 2 * NS, edge, level),
+        "crossed": pulse_train(time, crossing, 20 * NS, edge, level),
+        "valid": pulse_train(time, strobes, 4 * NS, edge, level),
+    }
+    for bit in range(8):
+        wave = np.zeros_like(time)
+        for index, code in enumerate(codes):
+            if code >> bit & 1:
+                end = strobes[index + 1] if index + 1 < len(codes) else time[-1] + 1
+                wave[(time >= strobes[index]) & (time < end)] = level
+        vectors[f"code{bit}"] = wave
+    return vectors
+
+
+# CROSSINGS
+def test_crossings_of_known_ramps():
+    time = np.linspace(0, 3, 7)
+    rising = 2 * (time - 1)
+    assert crossings(time, rising, 1.0) == pytest.approx([1.5])
+    falling = 4 - 2 * time
+    assert crossings(time, falling, 1.0, rising=False) == pytest.approx([1.5])
+    assert crossings(time, falling, 1.0).size == 0
+
+
+def test_crossings_of_a_pulse_find_each_edge():
+    time = np.linspace(0, 10, 1001)
+    pulse = pulse_train(time, [2.0, 6.0], 1.0, 0.2, 1.8)
+    assert crossings(time, pulse, 0.9) == pytest.approx([2.1, 6.1], abs=1e-9)
+    assert crossings(time, pulse, 0.9, rising=False) == pytest.approx([3.1, 7.1], abs=1e-9)
+
+
+# BEST-FIT LINE
+def test_known_line_gives_stretch_and_intercept():
+    intervals = np.array(load_case()["line"]["intervals"]) * NS
+    figures = line_figures(intervals, 129 * intervals + 8 * NS)
+    assert figures["stretch"] == pytest.approx(129, rel=1e-9)
+    assert figures["intercept_ps"] == pytest.approx(8e3 / 129, rel=1e-9)
+    assert figures["inl_ps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_factor_of_two_in_slope_is_caught():
+    intervals = np.array(load_case()["line"]["intervals"]) * NS
+    figures = line_figures(intervals, 258 * intervals + 8 * NS)
+    assert figures["stretch"] == pytest.approx(258, rel=1e-9)
+    assert figures["intercept_ps"] == pytest.approx(8e3 / 129, rel=1e-9)
+
+
+def test_raised_middle_point_gives_two_thirds_residual():
+    intervals = np.array([0.5, 1.0, 1.5]) * NS
+    outputs = 129 * intervals + np.array([0, 3, 0]) * NS
+    figures = line_figures(intervals, outputs)
+    assert figures["inl_ps"] == pytest.approx(2 / 3 * 3e3 / 129, rel=1e-9)
+    assert figures["stretch"] == pytest.approx(129, rel=1e-9)
+
+
+def test_one_interval_cannot_make_a_line():
+    with pytest.raises(MeasureError):
+        line_figures([1e-9, 1e-9], [1e-7, 1e-7])
+
+
+# WORST VALUES
+@pytest.mark.parametrize("values", [[3.0, -5.0, 1.0], [-5.0, 3.0, 1.0], [1.0, 3.0, -5.0]])
+def test_worst_finds_largest_magnitude_in_any_order(values):
+    assert worst(values) == -5.0
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_code_error_worst_in_both_orders(order):
+    intervals = np.array([1.0, 0.5])[order] * NS
+    codes = np.array([35, 14])[order]
+    errors = code_errors(codes, intervals)
+    assert np.max(np.abs(errors)) == pytest.approx(35 - 32.25)
+    assert worst(errors) == pytest.approx(35 - 32.25)
+
+
+# WHOLE BENCH FIGURES
+def synthetic(case, swap=False):
+    line = case["line"]
+    intervals = np.array(line["intervals"])
+    outputs = line["stretch"] * intervals + line["offset"] + np.array(line["bow"])
+    codes = np.round(outputs / 4).astype(int)
+    return intervals, outputs, codes, conversion_waves(intervals, outputs, codes, case, swap)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_convert_figures_from_raw_file(tmp_path, binary):
+    case = load_case()
+    intervals, outputs, codes, waves = synthetic(case)
+    path = tmp_path / "convert.raw"
+    write_raw(path, waves, binary=binary)
+    figures, report = measure.convert_figures(read_raw(path))
+    expected = line_figures(intervals * NS, outputs * NS)
+    assert figures["stretch"] == pytest.approx(expected["stretch"], rel=1e-4)
+    assert figures["intercept_ps"] == pytest.approx(expected["intercept_ps"], abs=0.05)
+    assert figures["inl_ps"] == pytest.approx(expected["inl_ps"], abs=0.05)
+    ideal = 129 * intervals / 4
+    assert figures["code_error_lsb"] == pytest.approx(np.max(np.abs(codes - ideal)), abs=1e-9)
+    assert len(report) == len(intervals)
+
+
+def test_swapped_start_and_stop_flip_the_interval(tmp_path):
+    case = load_case()
+    intervals = np.array([0.5, 1.0])
+    outputs = np.array([70.0, 140.0])
+    waves = conversion_waves(intervals, outputs, [17, 35], case, swap=True)
+    conversions = measure.Conversions(waves)
+    assert conversions.intervals == pytest.approx(-intervals * NS, abs=1e-13)
+
+
+@pytest.mark.parametrize("shift", [6.0, -6.0])
+def test_wake_shift_is_a_magnitude(shift):
+    case = load_case()
+    intervals = np.array([1.5, 1.5])
+    outputs = np.array([200.0 + shift, 200.0])
+    waves = conversion_waves(intervals, outputs, [52, 50], case)
+    waves["sleep"] = np.where(waves["time"] < 10 * NS, case["waves"]["level"], 0.0)
+    figures, _ = measure.wake_figures(waves)
+    assert figures["code_shift_lsb"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["first_code_ns"] == pytest.approx(20 + 200 + shift + 10 - 10 + 0.025, abs=0.05)
+
+
+def test_mismatch_needs_two_conversions():
+    case = load_case()
+    waves = conversion_waves(np.array([0.1, 1.5, 1.0]), np.array([20.0, 200.0, 140.0]), [5, 50, 35], case)
+    with pytest.raises(MeasureError):
+        measure.mismatch_figures(waves)
+
+
+def test_missing_crossing_fails():
+    case = load_case()
+    waves = conversion_waves(np.array([0.1, 1.5]), np.array([20.0, 200.0]), [5, 50], case)
+    waves["crossed"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError):
+        measure.mismatch_figures(waves)
+
+
+def test_missing_vector_fails():
+    case = load_case()
+    waves = conversion_waves(np.array([0.1, 1.5]), np.array([20.0, 200.0]), [5, 50], case)
+    del waves["crossed"]
+    with pytest.raises(MeasureError):
+        measure.mismatch_figures(waves)
+
+
+# RAW FILES
+def small_raw(path, binary=True):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(path, {"time": time, "v(a)": 2 * time / 1e-9}, binary=binary)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_reads_back(tmp_path, binary):
+    path = tmp_path / "a.raw"
+    small_raw(path, binary)
+    waves = read_raw(path)
+    assert waves["a"][-1] == pytest.approx(2.0)
+    assert waves["time"].size == 11
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_truncated_raw_file_fails(tmp_path, binary):
+    path = tmp_path / "a.raw"
+    small_raw(path, binary)
+    data = path.read_bytes()
+    path.write_bytes(data[:-40])
+    with pytest.raises(RawFileError, match="truncated"):
+        read_raw(path)
+
+
+def test_garbled_raw_header_fails(tmp_path):
+    path = tmp_path / "a.raw"
+    small_raw(path)
+    data = path.read_bytes().replace(b"No. Points: 11", b"No. Points: eleven")
+    path.write_bytes(data)
+    with pytest.raises(RawFileError):
+        read_raw(path)
+
+
+def test_garbled_raw_values_fail(tmp_path):
+    path = tmp_path / "a.raw"
+    small_raw(path, binary=False)
+    path.write_bytes(path.read_bytes().replace(b"e-10", b"x-10", 1))
+    with pytest.raises(RawFileError, match="garbled"):
+        read_raw(path)
+
+
+def test_missing_and_empty_raw_files_fail(tmp_path):
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "absent.raw")
+    (tmp_path / "empty.raw").write_bytes(b"")
+    with pytest.raises(RawFileError):
+        read_raw(tmp_path / "empty.raw")
+
+
+def test_main_fails_on_a_truncated_file(tmp_path, capsys):
+    case = load_case()
+    _, _, _, waves = synthetic(case)
+    path = tmp_path / "convert.raw"
+    write_raw(path, waves)
+    path.write_bytes(path.read_bytes()[:100000])
+    assert measure.main(["measure", "convert", str(path)]) == 1
+    assert "truncated" in capsys.readouterr().err
