@@ -45,6 +45,11 @@ With ideal complementary 20 ps gate pulses the same analog path gives 3.5 ps, so
 bend comes from the gate drive. Every logic PMOS of the sources block is L = 0.18 um (next entry),
 which costs speed.
 
+The whole circuit then gives 6.3 ps at tt and 4.3 ps at ff_hot, but 20.4 ps at ss_cold against the
+limit of 15 ps (``signoff sim signoff/figslope.toml convert`` at each corner). The gates are
+slower there and the bend at 0.1 to 0.2 ns comes back. This miss stands in signoff/pending; the
+five attempts above were all made at tt.
+
 Leakage in power-down
 ---------------------
 
@@ -103,3 +108,16 @@ Bias
 - Sleep current was 0.12 uA at ff_hot from L = 0.15 um PMOS. The PMOS that are off in sleep are
   L = 0.5 um.
 - I1 was 27 uA at first. The resistor went from l = 40 um to l = 28.4 um.
+
+Jitter estimate
+---------------
+
+- Failed: the jitter bench estimates 10.95 ps rms at tt, 11.9 ps at ss_cold and 9.3 ps at ff_hot,
+  against 5 ps (a stretch row, so nothing is gated).
+- Cause: about 1.1 mV rms of noise on source_gate from 1 to 100 MHz, almost all from the beta
+  multiplier core, reaches source_gate through the diode's sink. The 190 ns window of ramp2
+  averages it out but the 1.5 ns window of ramp1 does not, so only the part below about 1 MHz
+  cancels between I1 and I2. The sources (1.3 ps), the comparator (0.85 ps) and kT/C (under 1 ps)
+  are within the plan's budget.
+- Not fixed yet. A lower pole on source_gate works against the wake, so the fix is more likely a
+  quieter sink. No attempt has been recorded.

@@ -51,7 +51,43 @@ excess current, so the first conversion needs no calibration.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematics (every analog block on transistors, estimated wire
+loads, no layout extracted yet) and from `signoff sim signoff/figslope.toml BENCH --corner C` at
+each corner, where BENCH is the bench named in the last column. The limits are the
+specification's; rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C,
+ss_cold is ss at 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Code error against 129 dT / 4 ns | 9 LSB | 3.55 | 4.88 | 2.55 | convert |
+| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 128.6 | 130.4 | 126.3 | convert |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 124.6 to 133.4 | 126.5 to 137.1 (missed) | 122.5 to 130.7 (missed) | mismatch |
+| Deviation from the best-fit line, input-referred | 15 ps | 6.3 ps | 20.4 ps (missed) | 4.3 ps | convert |
+| Intercept, input-referred | +-150 ps | 84.6 ps | 121.0 ps | 60.9 ps | convert |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 50.6 to 110.2 ps | 35.8 to 172.8 ps (missed) | 37.8 to 75.5 ps | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.014 | 0.84 | 0.002 | wake |
+| First valid code after release | 300 ns | 275.5 ns | 283.6 ns | 267.5 ns | wake |
+| Analog supply current in power-down | 1 uA | 0.0002 uA | 0.0001 uA | 0.058 uA | sleep |
+| Analog supply current at 4 MS/s | 200 uA at tt | 158.9 uA | 115.2 uA | 244.7 uA (not judged) | convert |
+| Bias within 1% after supply ramp or release | 100 ns | 29.4 ns | 39.7 ns | 21.9 ns | startup |
+| Source current within 0.5% after release | 45 ns | 23.7 ns | 26.2 ns | 22.9 ns | startup |
+| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 10.95 ps | 11.9 ps | 9.3 ps | jitter |
+| Comparator delay on a 1.3 mV/ns ramp | 10 ns | 5.41 ns | 6.49 ns | 4.37 ns | comparator |
+| Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.03 ns | 0.08 ns | 0.19 ns | comparator |
+| Source units' saturation margin at the ramps' top | 50 mV | 477 mV | 304 mV | 583 mV | sources |
+| Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+
+The tt column of the convert bench, as `make typ` prints it:
+
+| dT (ps) | 100 | 120 | 150 | 200 | 300 | 500 | 700 | 1000 | 1250 | 1500 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| code | 6 | 7 | 7 | 10 | 12 | 19 | 25 | 35 | 43 | 51 |
+| 129 dT / 4 ns | 3.23 | 3.87 | 4.84 | 6.45 | 9.67 | 16.13 | 22.58 | 32.25 | 40.31 | 48.38 |
+| crossing after start (ns) | 22.96 | 26.00 | 30.23 | 36.98 | 49.90 | 75.61 | 101.18 | 139.60 | 171.58 | 203.53 |
+
+The codes sit about 3 counts above 129 dT / 4 ns because the intercept (84.6 ps at the input, 11 ns
+of comparator and steering delay at the output) is counted too.
 
 ## Use
 
