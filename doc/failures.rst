@@ -121,3 +121,15 @@ Jitter estimate
   are within the plan's budget.
 - Not fixed yet. A lower pole on source_gate works against the wake, so the fix is more likely a
   quieter sink. No attempt has been recorded.
+
+Comparator offset at the slow corner
+------------------------------------
+
+- Failed: over 30 mismatch samples at ss_cold the residual offset has a sigma of 0.714 mV against
+  0.67 mV (0.098 mV at tt, 0.266 mV at ff_hot, ``signoff sim signoff/figslope.toml comparator
+  --corner C --samples 30``). Most samples sit at 1.25 to 1.5 mV; seven reach 2 to 4 mV and take
+  7.5 to 11 ns to decide.
+- Cause (not yet confirmed by a run): the second stage's tail is left about 0.1 V at 1.62 V and
+  0 C, so mismatch pushes it towards triode and the stage loses gain. The same samples widen the
+  intercept's spread at ss_cold.
+- Not fixed yet; no attempt has been recorded.

@@ -74,6 +74,7 @@ ss_cold is ss at 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 10
 | Single-shot jitter, estimate from .noise | 5 ps (stretch) | 10.95 ps | 11.9 ps | 9.3 ps | jitter |
 | Comparator delay on a 1.3 mV/ns ramp | 10 ns | 5.41 ns | 6.49 ns | 4.37 ns | comparator |
 | Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.03 ns | 0.08 ns | 0.19 ns | comparator |
+| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.098 mV | 0.714 mV (missed) | 0.266 mV | comparator |
 | Source units' saturation margin at the ramps' top | 50 mV | 477 mV | 304 mV | 583 mV | sources |
 | Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
