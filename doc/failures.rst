@@ -4,6 +4,34 @@ Design failures
 Each entry gives what failed, the cause and the fix. Figures come from ``signoff sim
 signoff/figslope.toml BENCH --corner tt`` on schematics unless another run is named.
 
+Open misses
+-----------
+
+These limits are still missed and stand in signoff/pending with their best figures. Corners and
+mismatch are closed in later work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Attempts recorded
+   * - linearity at ss_cold
+     - 20.4 ps against 15 ps
+     - five at tt (below), none yet at ss_cold
+   * - stretch_mismatch at ss_cold and ff_hot
+     - 126.5 to 137.1 and 122.5 to 130.7 against 123.84 to 134.16
+     - one at tt (the ramp2 replica), none yet at the other corners
+   * - intercept_mismatch at ss_cold
+     - 35.8 to 172.8 ps against +-150 ps
+     - none
+   * - comparator_offset at ss_cold
+     - sigma 0.714 mV against 0.67 mV
+     - none
+   * - jitter (stretch row)
+     - 10.95 ps at tt against 5 ps
+     - none
+
 Current ratio of the source units
 ---------------------------------
 

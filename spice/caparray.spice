@@ -1,6 +1,7 @@
-* C1 is the centre unit of a 3 x 3 array and C2 the eight around it, so gradients cancel to first order.
-* Top plates (c0) carry the ramps$ bottom plates (c1) sit on VSSA, which hides the bottom-plate parasitic.
 .subckt caparray ramp1 ramp2 VSSA
+* C1 is the centre unit of a 3 x 3 array and C2 the eight around it, so gradients cancel to first
+* order. Top plates (c0) carry the ramps and bottom plates (c1) sit on VSSA, which shorts the
+* bottom-plate parasitic that the kit's model leaves out.
 
 * C1
 XC1 ramp1 VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66 $ 75 um2 at 2 fF/um2 = 150 fF
@@ -35,7 +36,7 @@ XD15 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
 XD16 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
 
 * WIRING ESTIMATE
-* Top-plate straps, ramp2 eight times ramp1 as the array is drawn$ replaced by extraction.
+* Top-plate straps, ramp2 eight times ramp1, to be replaced by extraction.
 Cw1 ramp1 VSSA 3f
 Cw2 ramp2 VSSA 24f
 .ends caparray

@@ -20,16 +20,6 @@ XMPB upper b VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.
 XMPA y a upper VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ a nearest the output, for the start edge
 .ends sources_nor2
 
-* Input a switches the device nearest the output, so the start edge meets a charged stack.
-.subckt sources_nand3 a b c y VDDA VSSA wn=1.26 wp=0.84
-XMNA y a m1 VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMNB m1 b m2 VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMNC m2 c VSSA VSSA sky130_fd_pr__nfet_01v8 W={wn} L=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMPA y a VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMPB y b VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMPC y c VDDA VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends sources_nand3
-
 * EDGE LATCH
 * Master-slave flip-flop with D tied high. The master node is pulled up while clk is low,
 * so a clk that is already high when clear falls sets nothing until its next rising edge.
@@ -81,7 +71,7 @@ Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
 * RAMP RESET
 * Held until the start latch fires, so no leakage builds up on the ramps while the converter waits.
 * In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
-Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ nine reset gates and the auto-zero, opens two stages ahead of I1
+Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ nine reset gates and the auto-zero, opens ahead of I1
 Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ load twin on the stop latch
 Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=3 wp=4 $ load twin of on1_b on the stop latch
 Cw_on1_twin on1_twin VSSA 5f
@@ -108,7 +98,7 @@ Xgate_dump2 awake gate_ramp2 gate_dump2 VDDA VSSA sources_nand2
 
 * SOURCE UNITS
 * Eight identical units. I1 is four in parallel and I2 four in series, so I1/I2 = 16 by geometry.
-* In one well at VDDA the kit's model gives the stack 7% less than a quarter of a unit$ with its
+* In one well at VDDA the kit's model gives the stack 7% less than a quarter of a unit. With its
 * lower two units in a well of their own, tied to their upper source, it is a quarter within 0.3%
 * at every corner, for L = 2 um only.
 XU1 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Vov 0.28 V at 10 uA, L = 2 um sets the stack ratio
@@ -122,10 +112,12 @@ XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.5
 
 * STEERING PAIRS
 * The on device has its gate at VSSA and is the cascode. Each pair sits in a well tied to its
-* own source node, which keeps |Vt| low enough for 1.62 V. The I2 pair runs at I1's current density.
+* own source node, which keeps |Vt| low enough for 1.62 V. The I2 pair, at the narrowest width,
+* runs at a third of I1's current density, so s2 sits below s1 and XR2 leaves saturation first
+* at the fast corner (bench sources).
 XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for little channel charge, Vsg 1.05 V at ss_cold
 XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XR1, so s1 stays put
-XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ near 1/16 of XR1 at the narrowest width
+XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest width
 XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DUMP SWITCHES
