@@ -36,6 +36,9 @@ save @m.xdut.xcore.xsources.xu8.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsou
 save @m.xdut.xcore.xsources.xr1.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsources.xr1.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xsources.xr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xsources.xu1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xsources.xu2.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xsources.xu3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xsources.xu4.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcore.xsources.xu8.msky130_fd_pr__pfet_01v8[id]
 tran 10p 420n
 
 let ramp1 = v(xdut.xcore.ramp1)
@@ -55,6 +58,8 @@ let margin_r1 = abs(@m.xdut.xcore.xsources.xr1.msky130_fd_pr__pfet_01v8[vds]) - 
 let margin_r2 = abs(@m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[vdsat])
 let i_r1 = abs(@m.xdut.xcore.xsources.xr1.msky130_fd_pr__pfet_01v8[id])
 let i_r2 = abs(@m.xdut.xcore.xsources.xr2.msky130_fd_pr__pfet_01v8[id])
+let i_units = abs(@m.xdut.xcore.xsources.xu1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xsources.xu2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xsources.xu3.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcore.xsources.xu4.msky130_fd_pr__pfet_01v8[id])
+let i_stack = abs(@m.xdut.xcore.xsources.xu8.msky130_fd_pr__pfet_01v8[id])
 
 * EVENTS
 * The stop edge kicks gate_ramp1 below VSSA for about 60 ps before it rises, and XR1 then
@@ -79,6 +84,7 @@ meas tran m_u4 find margin_u4 at=$&t_top
 meas tran m_r1 find margin_r1 at=$&t_top
 meas tran m_s1 find s1 at=$&t_top
 meas tran m_i1 find i_r1 at=$&t_top
+meas tran m_units find i_units at=$&t_top
 
 * CURRENTS HALFWAY UP
 * Against the currents at the top, these show what a steering device in triode costs.
@@ -93,6 +99,7 @@ meas tran m_u8 find margin_u8 at=$&m_level2
 meas tran m_r2 find margin_r2 at=$&m_level2
 meas tran m_s2 find s2 at=$&m_level2
 meas tran m_i2 find i_r2 at=$&m_level2
+meas tran m_stack find i_stack at=$&m_level2
 
 * SLOPES
 * Ramp1 over the upper half of the interval, ramp2 over the 40 ns below ramp1's level.
@@ -103,7 +110,10 @@ meas tran m_ramp2_a find ramp2 at=$&t2a
 let ramp1_slope_mv_ns = (m_ramp1_top - m_ramp1_a)/0.7*1e3
 let ramp2_slope_mv_ns = (m_ramp1_held - m_ramp2_a)/40*1e3
 let slope_ratio = ramp1_slope_mv_ns/ramp2_slope_mv_ns
-let current_ratio = m_i1/m_i2
+* The ratio is taken from the units themselves. The steering drains' currents also carry what
+* circulates through the drain junctions to the pairs' wells (s1, s2) as the ramps rise, which
+* the off ramp2 replicas make 0.9% of I2.
+let current_ratio = m_units/m_stack
 
 let margin_units_mv = min(min(min(m_u1, m_u2), min(m_u3, m_u4)), m_u8)*1e3
 let margin_ramp1_mv = (m_r1 - (m_ramp1_held - m_ramp1_top))*1e3

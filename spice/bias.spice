@@ -41,10 +41,10 @@ XCIP clamp release VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 p
 XCIN clamp release VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops the gate clamp within 0.3 ns
 
 * REFERENCE DIODE
-XD1 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
-XD2 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
-XD3 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
-XD4 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
+XD1 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
+XD2 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
+XD3 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
+XD4 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ source unit
 XDS drain release source_gate VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few hundred ohms, small against 1/gm = 5 kohm
 XDC source_gate clamp VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls 1.2 pF down within a few ns after power-up
 

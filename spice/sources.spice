@@ -98,27 +98,28 @@ Xgate_dump2 awake gate_ramp2 gate_dump2 VDDA VSSA sources_nand2
 
 * SOURCE UNITS
 * Eight identical units. I1 is four in parallel and I2 four in series, so I1/I2 = 16 by geometry.
-* In one well at VDDA the kit's model gives the stack 7% less than a quarter of a unit. With its
-* lower two units in a well of their own, tied to their upper source, it is a quarter within 0.3%
-* at every corner, for L = 2 um only.
-XU1 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ Vov 0.28 V at 10 uA, L = 2 um sets the stack ratio
-XU2 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU3 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU4 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU5 n5 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU6 n6 source_gate n5 VDDA sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XU7 n7 source_gate n6 n6 sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n6
-XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n6
+* The kit's model does not telescope a stack of equal devices: in one well at VDDA the stack
+* carries 8% less than a quarter of a unit. With XU6 in a well on its own source and XU8 in a
+* well on n6, it carries a quarter within 0.6% at every corner for drains up to 1.2 V.
+XU1 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 18 um2 and Vov 0.34 V at 10 uA, for matching
+XU2 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU3 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU4 s1 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU5 n5 source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU6 n6 source_gate n5 n5 sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n5
+XU7 n7 source_gate n6 VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ well tied to n6
 
 * STEERING PAIRS
 * The on device has its gate at VSSA and is the cascode. Each pair sits in a well tied to its
-* own source node, which keeps |Vt| low enough for 1.62 V. The I2 pair, at the narrowest width,
-* runs at a third of I1's current density, so s2 sits below s1 and XR2 leaves saturation first
-* at the fast corner (bench sources).
-XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small for little channel charge, Vsg 1.05 V at ss_cold
-XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XR1, so s1 stays put
-XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrowest width
-XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* own source node, which keeps |Vt| low enough for 1.62 V. s1 follows ramp1 by the cascode's
+* inverse gain, and the current into s1's capacitance is lost to ramp1, so the cascode is long
+* enough to hold that under 0.5% (0.15 um lost 1.2% at tt). XR2 runs at XR1's current density, so s2 sits
+* near s1 and the two stacks see the same drain level.
+XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s1 moves 2 to 6% of ramp1; saturated at ramp1 = 0.65 V at ff_hot
+XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XR1, so s1 stays put
+XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L a sixteenth of XR1's, so s2 sits at s1
+XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DUMP SWITCHES
 * Open in sleep, so the dump nodes float up with the ramps and the off pairs leak nothing.
@@ -127,14 +128,14 @@ XW2 dump2_node awake VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0
 
 * RAMP2 REPLICAS
 * Eight off copies of XR1's drain on ramp2, so ramp2 carries eight times ramp1's steering junction.
-XP1 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP3 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP4 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP5 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRING ESTIMATES
 Cw_s1 s1 VSSA 5f
