@@ -55,6 +55,12 @@ xrgain out2 d2a VSSA sky130_fd_pr__res_high_po w=0.35 l=150
 * offset drops out. Small NMOS for a small load on g3; 3 uA load.
 xcc3 g3 out2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmaz3 g3 az o3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The NMOS switch passes the trip level (0.75 V at ss and 0 C) only in subthreshold. When out2's
+* fall early in auto-zero drags g3 below its trip, o3 goes high and g3 crept back at 1.5 mV/ns,
+* short of its level after 25 ns. The PMOS pulls g3 up whenever o3 is high. It is off at the trip
+* level, so its opening one gate after az does not matter. 0.3 um long: at 0.15 um it leaks 5 nA
+* from o3 into g3 at ff and 105 C through a conversion.
+xmaz3p g3 azs_n o3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsleep3 g3 sleep_held o3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmcs o3 g3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcs_load o3 ibias VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -113,6 +119,7 @@ cw_g3 g3 VSSA 1f
 cw_o3 o3 VSSA 1f
 cw_x1 x1 VSSA 1f
 cw_x2 x2 VSSA 1f
+cw_azs_n azs_n VSSA 1f
 cw_hold_az hold_az VSSA 1f
 cw_release release VSSA 1f
 cw_hold hold VSSA 1f
