@@ -12,7 +12,7 @@ XN2A pmirror nmirror degen VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.2
 XN2B pmirror nmirror degen VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2C pmirror nmirror degen VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2D pmirror nmirror degen VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR degen VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=28.4 $ about 14 kohm: 5.1 uA a branch, so I1 = 41 uA at tt
+XR degen VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=28.4 $ about 14 kohm: 5.5 uA a branch at tt
 
 * CORE SLEEP CLAMPS
 XCN nmirror sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds only, carries no current
@@ -48,21 +48,67 @@ XD4 drain source_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 
 XDS drain release source_gate VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few hundred ohms, small against 1/gm = 5 kohm
 XDC source_gate clamp VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls 1.2 pF down within a few ns after power-up
 
+* THRESHOLD BRANCH
+* Two core currents feed a weak-inversion diode with a resistor across it. The resistor takes
+* about 6.6 uA at 0.62 V, so its current follows 1/R, and the diode takes the rest.
+XPT1 threshold pmirror VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XP2
+XPT2 threshold pmirror VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XP2
+XT threshold threshold VSSA VSSA sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion, high gm holds threshold near 0.62 V at every corner; small for a fast wake
+XRT threshold VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=195 $ about 94 kohm, sets I1 to 41 uA at tt
+
+* SINK REFERENCE
+* sink_gate takes two core currents less 1.25 times the threshold diode's current, which leaves
+* 1.25 times the resistor's current less half a core current. The core current rises with
+* temperature and falls faster than 1/R, so the difference stays within 8% over the corners.
+XPS1 sink_gate pmirror VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XP2
+XPS2 sink_gate pmirror VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of XP2
+XTS sink_gate threshold VSSA VSSA sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1.25 XT: the ratio sets the temperature slope (1.2 gave -10% and 0%, 1.3 gave -6% and -12% at ss_cold and ff_hot)
+XO1 sink_gate sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
+XO2 sink_gate sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
+XCO sink_gate sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds only, carries no current
+
 * DIODE SINK
-* Eight core units give 41 uA at tt. The sink follows nmirror with no filter, so it is at
-* its final current by the time source_gate is released.
-XK1 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK2 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK3 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK4 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK5 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK6 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK7 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
-XK8 drain nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
+* Sixteen core units against the two of XO1 and XO2: 41 uA at tt. The release still waits for
+* nmirror, while sink_gate needs a few ns more, so source_gate overshoots its working level by
+* 11 to 15 mV at tt and ss_cold before it settles.
+XK1 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ core unit
+XK2 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK4 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK5 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK6 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK7 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK8 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK9 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK10 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK11 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK12 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK13 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK14 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK15 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK16 drain sink_gate VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPARATOR BIAS
 XB1 ibias nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two core units: 10 uA
 XB2 ibias nmirror VSSA VSSA sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COMPARATOR BIAS BOOST
+* In sleep the comparator pulls ibias to VDDA, and the two units above slew its mirror gates
+* down at about 30 mV/ns, so the comparator's current took 72 ns after release to come within
+* 1% at ss_cold. An extra sink pulls ibias down after release until a 0.3 copy of the
+* comparator's diode (XBD) outruns a 1 uA reference (XBS), then stays off until the next sleep.
+XBP sense_ref pmirror VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 uA; a private reference, since XBS's gate on nmirror kicked I1 by 0.7% when comp_sense switched
+XBN sense_ref sense_ref VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XBS comp_sense sense_ref VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ copy of XBN
+XBD comp_sense ibias VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.3 of the comparator's diode: trips early, as comp_sense takes a few ns to swing
+XBR comp_sense sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ re-arms in sleep
+
+* boost = NOR(comp_sense, sleep_held)
+XBP1 boost_mid sleep_held VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=0.5 for leakage in sleep
+XBP2 boost comp_sense boost_mid VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBN1 boost sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBN2 boost comp_sense VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBB ibias boost VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 40 to 65 uA at its peak; weak enough that the trip lands near the working level
 
 * ESTIMATED WIRING
 Cw_nmirror nmirror VSSA 5f
@@ -76,5 +122,11 @@ Cw_nor nor_mid VSSA 1f
 Cw_release release VSSA 2f
 Cw_clamp clamp VSSA 2f
 Cw_drain drain VSSA 5f
+Cw_threshold threshold VSSA 5f
+Cw_sink sink_gate VSSA 5f
+Cw_reference sense_ref VSSA 1f
+Cw_sense comp_sense VSSA 2f
+Cw_boost boost VSSA 2f
+Cw_boost_mid boost_mid VSSA 1f
 Cw_bottom VDDA VSSA 2f $ bottom plate (c1, met3) of XSC, which sits on VDDA
 .ends

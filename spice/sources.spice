@@ -23,8 +23,11 @@ XMPA y a upper VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*
 * EDGE LATCH
 * Master-slave flip-flop with D tied high. The master node is pulled up while clk is low,
 * so a clk that is already high when clear falls sets nothing until its next rising edge.
-.subckt sources_latch clk clear q VDDA VSSA
-Xclk_b clk ck_b VDDA VSSA sources_inv wn=0.84 wp=1.68
+.subckt sources_latch clk clear awake q VDDA VSSA
+* The pin is gated by awake, so edges on start and stop draw nothing from VDDA in sleep.
+* The gated clock sits low in sleep, and the edge it makes at release with the pin high
+* comes while clear is still held.
+Xclk_b clk awake ck_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68 $ pin device next to the output
 Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36 $ drives three gates
 Xclear_b clear clear_b VDDA VSSA sources_inv
 
@@ -53,9 +56,9 @@ Cw_q q VSSA 2f $ wiring estimate
 
 * EDGE LATCHES
 * Identical cells with identical loads, so the start-to-stop skew is a constant.
-Xstart_latch start clear start_q VDDA VSSA sources_latch
-Xstop_latch stop clear stop_q VDDA VSSA sources_latch
 Xawake sleep_held awake VDDA VSSA sources_inv
+Xstart_latch start clear awake start_q VDDA VSSA sources_latch
+Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
 
 Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4
 Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
@@ -73,23 +76,26 @@ Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
 * In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
 Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ nine reset gates and the auto-zero, opens ahead of I1
 Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ load twin on the stop latch
-Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=3 wp=4 $ load twin of on1_b on the stop latch
+Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=5 wp=8 $ load twin of on1_b on the stop latch
 Cw_on1_twin on1_twin VSSA 5f
 Cw_twin reset_twin VSSA 10f
 
 * I1 STEERING
 * The ramp device conducts between the start and stop latch edges and the dump device at every
-* other time. Both gates follow on1_b through chains of equal delay, the ramp gate's with an
-* always-on pass gate in place of the dump gate's extra inverter, so the pair switches together
-* and the node under it stays put.
-Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=3 wp=4 $ settles well inside 0.1 ns
-XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ always on
-XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
-Xramp1_b on1_d ramp1_b VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xgate_ramp1 ramp1_b gate_ramp1 VDDA VSSA sources_inv wn=2 wp=4 $ 20 ps edges on the steering gates
-Xon1 on1_b on1 VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xdump1_b on1 dump1_b VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xgate_dump1 dump1_b gate_dump1 VDDA VSSA sources_inv wn=2 wp=4
+* other time. Each gate has an NMOS pull-down and an NMOS pull-up, driven by on1 and by on1_d,
+* which a pass gate holds in step with the inverter. The pull-up stops near VDDA - Vt, which
+* still holds the off device 0.5 V or more below its threshold, and it is fast at the bottom
+* of the swing. The gates therefore cross near 0.2 V, where the pair turns over, and s1 stays
+* put. Full-swing inverters crossed at mid-supply and left both devices off for 30 to 50 ps at
+* each edge at ss_cold.
+Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=5 wp=8 $ its edges must settle inside 0.1 ns
+XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ always on
+XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=3.36 L=0.18 ad=0.97 as=0.97 pd=7.3 ps=7.3
+Xon1 on1_b on1 VDDA VSSA sources_inv wn=1.68 wp=3.36
+XMRD gate_ramp1 on1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the cascode gate at VSSA
+XMRU VDDA on1_d gate_ramp1 VSSA sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a third of the pull-down, so the off edge trails
+XMDD gate_dump1 on1_d VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDU VDDA on1 gate_dump1 VSSA sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * I2 STEERING
 * Not timed: a delay of d in I2 moves the crossing by d, which is d/129 at the input.
@@ -114,12 +120,12 @@ XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.5
 * The on device has its gate at VSSA and is the cascode. Each pair sits in a well tied to its
 * own source node, which keeps |Vt| low enough for 1.62 V. s1 follows ramp1 by the cascode's
 * inverse gain, and the current into s1's capacitance is lost to ramp1, so the cascode is long
-* enough to hold that under 0.5% (0.15 um lost 1.2% at tt). XR2 runs at XR1's current density, so s2 sits
-* near s1 and the two stacks see the same drain level.
-XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s1 moves 2 to 6% of ramp1; saturated at ramp1 = 0.65 V at ff_hot
-XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XR1, so s1 stays put
-XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L a sixteenth of XR1's, so s2 sits at s1
-XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enough to hold that near 0.3% (0.15 um lost 1.2% at tt). XR2 runs at XR1's current density,
+* so s2 sits near s1 and the two stacks see the same drain level.
+XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s1 moves 2 to 4% of ramp1; 100 mV left to the units at ss_cold
+XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XR1, so s1 stays put
+XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L a sixteenth of XR1's, so s2 sits at s1
+XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * DUMP SWITCHES
 * Open in sleep, so the dump nodes float up with the ramps and the off pairs leak nothing.
@@ -128,20 +134,22 @@ XW2 dump2_node awake VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0
 
 * RAMP2 REPLICAS
 * Eight off copies of XR1's drain on ramp2, so ramp2 carries eight times ramp1's steering junction.
-XP1 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP2 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP3 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP4 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP5 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP3 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP4 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP5 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * WIRING ESTIMATES
 Cw_s1 s1 VSSA 5f
 Cw_s2 s2 VSSA 5f
 Cw_gate1 gate_ramp1 VSSA 3f
 Cw_dump1 gate_dump1 VSSA 3f
+Cw_on1 on1 VSSA 2f
+Cw_on1_d on1_d VSSA 2f
 Cw_reset ramp_reset VSSA 10f
 Cw_gate source_gate VSSA 20f
 Cw_started start_q VSSA 3f
