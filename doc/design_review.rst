@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and arithmetic, with no simulation, in two
 rounds. The first round gave R1 to R13, each fixed in the plan. The second round gave five cases
-(S1 to S5), which were checked against the first circuit. The last column names the bench or run
+(S1 to S5), which were checked against the first circuit. A third round (V1 to V8) came from
+reading the first circuit's netlists and benches and the logs of a whole CI run. The last column names the bench or run
 that covers each case; "not built yet" means that the test comes later and is listed in
 signoff/pending.
 
@@ -122,3 +123,66 @@ signoff/pending.
        17.2). The units are L = 2 um and the lower two of the stack share a well of their own,
        which gives 16.0 within 0.3% at every corner (doc/failures.rst).
      - bench mismatch (row stretch_mismatch); bench convert (row stretch)
+   * - V1
+     - The stretch factor was 129 at tt only by cancellation: I1/I2 at the steering drains was
+       15.69 to 15.50 over the corners and a 17 fF MIM on ramp2, sized at tt, made up the rest,
+       so the mean moved from 126.5 to 131.8 over the corners.
+     - serious
+     - Runs showed three terms. s1 followed ramp1 through a cascode gain near 8 and took 1.2% of
+       I1; the stack of units was off by 0.3% to 0.6%; and the drain currents carried charge
+       circulating through the ramp2 replicas' junctions, which the units never supplied. The
+       held ramp1 does rise by 3% during the second slope, but that charge comes back from the
+       comparator's off input device exactly by the crossing, where the comparator is again in
+       its start state. Fix: steering cascodes W=4 L=0.25, XR2 at XR1's current density, units
+       W=6 L=3 with the stack's wells re-tied, the MIM replica removed, and I1/I2 taken from the
+       units' own currents.
+     - bench sources (row current_ratio, 16 within 0.7% at every corner); bench convert (row
+       stretch); fault stack_well_tie
+   * - V2
+     - sigma(stretch) was 1.1 to 1.3% against the 0.67% that the mirror budget allows.
+     - serious
+     - Units from 12 to 18 um2 at a higher overdrive. Seeded runs then showed that the units
+       alone give 0.68% and that the rest comes from the bias block's own mismatch, which moved
+       I1 from 20 to 57 uA between samples; the stack's ratio follows the level of I1.
+     - bench mismatch (row stretch_mismatch); still open, listed in signoff/pending
+   * - V3
+     - The steering cascodes left saturation at ff_hot (margins -75 and -186 mV), with I1 at
+       62.6 uA and ramp1 at 0.65 V.
+     - serious
+     - The bias current is held to 37 to 41 uA over the corners by a threshold-referenced sink
+       branch, and the cascodes are longer.
+     - bench sources (rows steering_margin_ramp1, steering_margin_ramp2 at every corner,
+       sources_margin_low_supply at 1.62 V)
+   * - V4
+     - Deviation from the best-fit line 20.4 ps at ss_cold; the steering gates' edges were slow.
+     - serious
+     - Each steering gate has an NMOS pull-down and an NMOS pull-up, so the gates cross near
+       0.2 V where the pair turns over, instead of at mid-supply.
+     - bench convert (row linearity at every corner)
+   * - V5
+     - Comparator offset sigma 0.714 mV at ss_cold, with slow samples at 2 to 4 mV.
+     - serious
+     - The cause was the third stage's NMOS auto-zero switch, which passed the trip level only
+       in subthreshold at ss and 0 C. A PMOS switch in parallel pulls g3 up. The second
+       stage's tail was not the cause.
+     - bench comparator (row comparator_offset over 30 samples at every corner; also run at ff
+       1.62 V 105 C and ss 105 C)
+   * - V6
+     - wake (0.84 LSB) and first_code (283.6 ns) at ss_cold had thin margins.
+     - minor
+     - The comparator's bias took 72 ns to settle after release at ss_cold. A boost sink pulls
+       ibias down after release until a copy of the comparator's diode reaches its level.
+     - bench wake (rows wake, first_code); bench startup (settle_comp_wake_ns printed)
+   * - V7
+     - With start and stop toggling at 250 MHz in sleep, the edge latches' clock inverters drew
+       18.9 uA at ff_hot.
+     - serious
+     - The first stage of each latch is a NAND of the pin and awake, alike in both latches; the
+       edge made at release comes while clear is held.
+     - bench sleep (row sleep_current), which now drives start and stop at 250 MHz
+   * - V8
+     - The mismatch bench ended 220 ns after its second start, so a slow sample had no crossing
+       and the row could not run.
+     - serious
+     - The run ends 96 counts (384 ns) after the second start, where the logic gives over.
+     - bench mismatch

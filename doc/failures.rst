@@ -7,8 +7,8 @@ signoff/figslope.toml BENCH --corner tt`` on schematics unless another run is na
 Open misses
 -----------
 
-These limits are still missed and stand in signoff/pending with their best figures. Corners and
-mismatch are closed in later work.
+These limits are still missed and stand in signoff/pending with their best figures, from
+``signoff run signoff/figslope.toml`` on schematics.
 
 .. list-table::
    :header-rows: 1
@@ -16,21 +16,15 @@ mismatch are closed in later work.
    * - Row
      - Best figure
      - Attempts recorded
-   * - linearity at ss_cold
-     - 20.4 ps against 15 ps
-     - five at tt (below), none yet at ss_cold
    * - stretch_mismatch at ss_cold and ff_hot
-     - 126.5 to 137.1 and 122.5 to 130.7 against 123.84 to 134.16
-     - one at tt (the ramp2 replica), none yet at the other corners
-   * - intercept_mismatch at ss_cold
-     - 35.8 to 172.8 ps against +-150 ps
-     - none
-   * - comparator_offset at ss_cold
-     - sigma 0.714 mV against 0.67 mV
-     - none
+     - 126.59 to 134.35 and 125.24 to 138.34 against 123.84 to 134.16 (tt 127.93 to 134.02, met)
+     - two (below, "Spread of the stretch factor over mismatch")
+   * - bias_wake at ff_hot
+     - 51.0 ns against 45 ns
+     - one (below, "Wake of the source gate")
    * - jitter (stretch row)
-     - 10.95 ps at tt against 5 ps
-     - none
+     - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps
+     - one (below, "Jitter estimate")
 
 Current ratio of the source units
 ---------------------------------
@@ -43,6 +37,7 @@ Current ratio of the source units
 - Fix: units of W=6 L=2, with the lower two of the series four in a well of their own tied to
   their upper source. The stack then carries a quarter of a unit within 0.3% at all three
   corners. Only L = 2 um lands there: the same split gave 1/3.93 at L = 3 um.
+- Later the units became W=6 L=3 with other ties (below, "Current ratio at the steering drains").
 
 Charge reservoir on the steering node
 -------------------------------------
@@ -106,6 +101,9 @@ Stretch factor below 129
 - Fix: a 17 fF MIM replica on ramp2, sized on the mismatch bench at tt (22 fF gave a mean of
   129.5). The spread of the stretch factor (sigma 1.5, about 1.2%) is larger than the 0.7% that
   the plan's mirror budget implies.
+- Later: the comparator's load on ramp1 turned out not to matter (its charge comes back by the
+  crossing), and the replica was removed when the causes were fixed (below, "Current ratio at
+  the steering drains").
 
 Comparator
 ----------
@@ -147,17 +145,129 @@ Jitter estimate
   averages it out but the 1.5 ns window of ramp1 does not, so only the part below about 1 MHz
   cancels between I1 and I2. The sources (1.3 ps), the comparator (0.85 ps) and kT/C (under 1 ps)
   are within the plan's budget.
-- Not fixed yet. A lower pole on source_gate works against the wake, so the fix is more likely a
-  quieter sink. No attempt has been recorded.
+- Attempt 1: the threshold-referenced sink of the bias block (for the corner spread) moved the
+  estimate to 7.93, 6.60 and 10.75 ps at tt, ss_cold and ff_hot (``signoff run``). A variant
+  with one copy per branch saved 10.5 uA but read 11.43 ps at tt and was not kept. The noise
+  on source_gate is about the same as before; at ff_hot I1 is lower, so it is a larger share.
 
 Comparator offset at the slow corner
 ------------------------------------
 
-- Failed: over 30 mismatch samples at ss_cold the residual offset has a sigma of 0.714 mV against
-  0.67 mV (0.098 mV at tt, 0.266 mV at ff_hot, ``signoff sim signoff/figslope.toml comparator
-  --corner C --samples 30``). Most samples sit at 1.25 to 1.5 mV; seven reach 2 to 4 mV and take
-  7.5 to 11 ns to decide.
-- Cause (not yet confirmed by a run): the second stage's tail is left about 0.1 V at 1.62 V and
-  0 C, so mismatch pushes it towards triode and the stage loses gain. The same samples widen the
-  intercept's spread at ss_cold.
-- Not fixed yet; no attempt has been recorded.
+- Failed: over 30 mismatch samples at ss_cold the residual offset had a sigma of 0.714 mV against
+  0.67 mV (``signoff sim signoff/figslope.toml comparator --corner ss_cold --samples 30``). Seven
+  samples reached 2 to 4 mV and took 7.5 to 11 ns to decide.
+- Cause, found by a run: the second stage's tail, first suspected, was not it. The third stage's
+  NMOS auto-zero switch passes the trip level (0.75 V at ss and 0 C) only in subthreshold. Where
+  out2's fall early in auto-zero dragged g3 below its trip, g3 crept back at about 1.5 mV/ns and
+  was still short after 25 ns.
+- Fix: a PMOS switch (L = 0.3 um, for leakage at ff_hot) beside the NMOS one. Sigma is now
+  0.084, 0.105 and 0.292 mV at tt, ss_cold and ff_hot, and 0.278 mV at ff with 1.62 V and
+  0.199 mV at ss and 105 C.
+
+Current ratio at the steering drains
+------------------------------------
+
+The sources bench gave I1/I2 = 15.69 at tt, 15.71 at ss_cold and 15.50 at ff_hot, and a 17 fF
+MIM on ramp2, sized at tt, brought the stretch factor to 129 there only. Runs on copies of the
+sources bench's deck split the error:
+
+- s1 moved 6.3 mV while ramp1 moved 49 mV, a cascode gain near 8 for W=2 L=0.15. About 15 fF on
+  s1 (four unit drains and wiring) then took 0.49 uA, 1.2% of I1, from ramp1.
+- XR2 carried 0.9% more than the stack supplied. With the eight off ramp2 replicas removed the
+  excess was gone and the ratio was 16.07. Their DC leakage is femtoamps to picoamps at every
+  corner, so the excess is charge circulating through their drain junctions to the s2 well,
+  which the units never supply. The bench now takes the ratio from the units' own currents.
+- The units' own ratio was 15.95: the stack of four does not telescope in the kit's model.
+
+Attempts:
+
+1. Cascodes W=4 L=0.3, XR2 W=0.42 L=0.3, units W=6 L=3 with XU6's well on n5, XU7's on VDDA and
+   XU8's on n6 (chosen from a DC search of all 24 well ties at the three corners), MIM replica
+   removed: drain ratio 15.91, 15.82 and 15.78. Convert gave a stretch factor of 129.24 at tt,
+   130.91 at ss_cold and 127.19 at ff_hot.
+2. XR2 at XR1's current density (W=0.42 L=0.5): no change worth having (15.90, 15.82, 15.72),
+   which led to the split above.
+3. Ratio from the units: 16.03, 16.03 and 15.90. With the narrower bias current the units at
+   ss_cold had 48 mV of margin and a ratio of 15.83, so the cascodes became W=4 L=0.25 and XR2
+   W=0.42 L=0.42: 16.04, 15.94 and 16.08, every sources row met
+   (``signoff sim signoff/figslope.toml sources``).
+
+Spread of the stretch factor over mismatch
+------------------------------------------
+
+- Failed: mean +-3 sigma of 30 samples was 124.87 to 134.65 at tt against 123.84 to 134.16,
+  sigma 1.26%, after the units grew from 12 to 18 um2 (``signoff sim signoff/figslope.toml
+  mismatch --corner tt --samples 30``).
+- Cause, found by runs: the two extreme samples carried I1 of 51 and 30 uA and unit ratios of
+  15.57 and 16.29. Ten seeded copies of the sources deck gave I1 from 19.6 to 57 uA; with the bias
+  block replaced by an ideal 40 uA in a scratch copy, the units alone gave a ratio sigma of 0.68%.
+  The beta multiplier's small devices set I1's spread, and the stack's ratio follows I1's level
+  (16.13 at 30 uA and 15.96 at 52 uA at tt, DC).
+- Attempt 2: the bias current held to 37 to 41 uA over the corners, the ratio fixed at its
+  causes and the steering drive mended (the entries below). ``signoff run
+  signoff/figslope.toml`` then gave 127.93 to 134.02 at tt (met, sigma 0.78%), 126.59 to 134.35
+  at ss_cold (sigma 0.99%) and 125.24 to 138.34 at ff_hot (sigma 1.66%). The ten-point fit of
+  convert gives 129.68, 128.88 and 129.79, while the two-point means are 130.97, 130.47 and
+  131.79: the 0.1 ns conversion still bends. At ff_hot the worst samples pair a stretch factor
+  of 135 to 136 with an intercept near -80 ps, so they lose charge at 0.1 ns, where mismatch
+  moves the crossover of the narrow-swing steering drive.
+- A sink of larger devices cut the bias block's own spread from 16% to 10.6% sigma but slowed the
+  wake to 43 to 60 ns, so it was not kept.
+
+Steering cascodes at the fast corner
+------------------------------------
+
+- Failed: at ff_hot the cascodes left saturation (margins -75 and -186 mV), with I1 at 62.6 uA,
+  29.8 uA at ss_cold.
+- Fix: the bias's diode sink now takes two core currents less 1.25 times a weak-inversion
+  threshold diode's current, whose resistor current follows 1/R, so I1 is 37.1, 40.8 and 38.9 uA
+  at ss_cold, tt and ff_hot (bench sources). The ratio 1.25 sets the temperature slope: 1.2 gave
+  -10% and 0%, 1.3 gave -6% and -12% at ss_cold and ff_hot. The cascodes are longer (V1), and the
+  margins are now above 300 mV at ff_hot.
+
+Short intervals at the slow corner
+----------------------------------
+
+- Failed: 20.4 ps from the best-fit line at ss_cold, 27.3 ps with the longer cascodes of V1.
+- Cause: full-swing inverters on the steering gates crossed at mid-supply and left both devices
+  of the pair off for 30 to 50 ps at each edge at ss_cold.
+- Fix: each gate has an NMOS pull-down and an NMOS pull-up, driven by on1 and on1_d. The pull-up
+  stops near VDDA - Vt, which still holds the off device well below threshold, so the gates cross
+  near 0.2 V where the pair turns over. A scratch deck of the analog path read 21.8 ps before and
+  5.5 to 7.5 ps after at ss_cold, and convert gave 7.15 ps at ss_cold with the W=4 L=0.3
+  cascodes.
+
+Sleep current with the pins running
+-----------------------------------
+
+- Failed: with start and stop at 250 MHz in sleep, a copy of the sleep bench read 18.9 uA at
+  ff_hot, from the latches' clock inverters on VDDA.
+- Fix: the first stage of each latch is a NAND of the pin and awake, alike in both latches. The
+  sleep bench now drives both pins at 250 MHz and reads 0.022, 0.062 and 0.079 uA at tt, ss_cold
+  and ff_hot.
+
+Wake of the source gate
+-----------------------
+
+- Failed: bias_wake read 51.0 ns at ff_hot against 45 ns (43.0 at tt, 40.7 at ss_cold) in
+  ``signoff run signoff/figslope.toml``, against 18 to 25 ns before the source units grew.
+- Cause: the units and the reference diode went from W=6 L=2 to W=6 L=3 for matching, which adds
+  half again to the gate capacitance that the diode's excess current must charge at wake.
+- Not fixed yet.
+
+Comparator bias after release
+-----------------------------
+
+- The comparator's current took 72 ns after release to come within 1% at ss_cold, because two core
+  units slew its mirror gates at about 30 mV/ns. A boost sink now pulls ibias down after release
+  until a 0.3 copy of the comparator's diode outruns a 1 uA reference (bench startup prints
+  settle_comp_wake_ns: 26.5 ns at tt, 29.8 ns at ss_cold, 22.1 ns at ff_hot).
+
+Bench notes
+-----------
+
+- A largest time step above 10 ps moved the crossings: on the mismatch deck at tt, 25 ps moved the
+  0.1 ns crossing by 0.9 ns and the stretch factor from 129.79 to 130.65, 50 ps to 128.16. The
+  decks keep 10 ps.
+- Scratch decks run without signoff's start-up file (``set ngbehavior=hsa``) drew other mismatch
+  samples and read other figures. Scratch runs must use the same start-up file.
