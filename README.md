@@ -9,8 +9,9 @@ comparator sees the two ramps meet, 129 dT after start. A counter on the 250 MHz
 that time in 4 ns counts, which is 31 ps at the input. The gain is set by ratios: I1 is four
 identical PMOS source units in parallel and I2 the other four in series, and C1 is the centre unit
 of a 3 by 3 MIM array whose other eight units form C2. Absolute current and capacitance cancel.
-At wake the sources' gate rises from below to its working point, driven by the reference diode's
-excess current, so the first conversion needs no calibration.
+At wake the sources' gate rises from VSSA to its working point, driven by the reference diode's
+excess current, and passes it by 11 to 15 mV at tt and ss_cold before it settles (bench startup),
+so the first conversion needs no calibration.
 
 ```
              start  stop                       sleep  clk  rst_n
@@ -52,30 +53,33 @@ excess current, so the first conversion needs no calibration.
 ## Results
 
 Every figure below is from the schematics (every analog block on transistors, estimated wire
-loads, no layout extracted yet) and from `signoff sim signoff/figslope.toml BENCH --corner C` at
-each corner, where BENCH is the bench named in the last column. The limits are the
-specification's; rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C,
-ss_cold is ss at 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
+loads, no layout extracted yet) and from one `signoff run signoff/figslope.toml`, whose benches
+can be repeated one at a time with `signoff sim signoff/figslope.toml BENCH --corner C`, where
+BENCH is the bench named in the last column. The limits are the specification's; rows marked
+"missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C
+with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error against 129 dT / 4 ns | 9 LSB | 3.55 | 4.88 | 2.55 | convert |
-| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 128.6 | 130.4 | 126.3 | convert |
-| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 124.6 to 133.4 | 126.5 to 137.1 (missed) | 122.5 to 130.7 (missed) | mismatch |
-| Deviation from the best-fit line, input-referred | 15 ps | 6.3 ps | 20.4 ps (missed) | 4.3 ps | convert |
-| Intercept, input-referred | +-150 ps | 84.6 ps | 121.0 ps | 60.9 ps | convert |
-| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 50.6 to 110.2 ps | 35.8 to 172.8 ps (missed) | 37.8 to 75.5 ps | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.014 | 0.84 | 0.002 | wake |
-| First valid code after release | 300 ns | 275.5 ns | 283.6 ns | 267.5 ns | wake |
-| Analog supply current in power-down | 1 uA | 0.0002 uA | 0.0001 uA | 0.058 uA | sleep |
-| Analog supply current at 4 MS/s | 200 uA at tt | 158.9 uA | 115.2 uA | 244.7 uA (not judged) | convert |
-| Bias within 1% after supply ramp or release | 100 ns | 29.4 ns | 39.7 ns | 21.9 ns | startup |
-| Source current within 0.5% after release | 45 ns | 23.7 ns | 26.2 ns | 22.9 ns | startup |
-| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 10.95 ps | 11.9 ps | 9.3 ps | jitter |
-| Comparator delay on a 1.3 mV/ns ramp | 10 ns | 5.41 ns | 6.49 ns | 4.37 ns | comparator |
-| Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.03 ns | 0.08 ns | 0.19 ns | comparator |
-| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.098 mV | 0.714 mV (missed) | 0.266 mV | comparator |
-| Source units' saturation margin at the ramps' top | 50 mV | 477 mV | 304 mV | 583 mV | sources |
+| Code error against 129 dT / 4 ns | 9 LSB | 2.75 | 3.88 | 1.13 | convert |
+| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 129.68 | 128.88 | 129.79 | convert |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 127.93 to 134.02 | 126.59 to 134.35 (missed) | 125.24 to 138.34 (missed) | mismatch |
+| Deviation from the best-fit line, input-referred | 15 ps | 12.35 ps | 10.38 ps | 8.38 ps | convert |
+| Intercept, input-referred | +-150 ps | 56.4 ps | 100.5 ps | 12.5 ps | convert |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 21.2 to 64.9 ps | 60.2 to 116.8 ps | -110.3 to 85.0 ps | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.41 | 0.29 | 0.65 | wake |
+| First valid code after release | 300 ns | 271.5 ns | 275.6 ns | 267.5 ns | wake |
+| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.022 uA | 0.062 uA | 0.079 uA | sleep |
+| Analog supply current at 4 MS/s | 200 uA at tt | 181.6 uA | 147.8 uA | 227.8 uA (not judged) | convert |
+| Bias within 1% after supply ramp or release | 100 ns | 49.7 ns | 54.9 ns | 51.3 ns | startup |
+| Source current within 0.5% after release | 45 ns | 43.0 ns | 40.7 ns | 51.0 ns (missed) | startup |
+| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 7.93 ps | 6.60 ps | 10.75 ps | jitter |
+| Comparator delay on a 1.3 mV/ns ramp | 10 ns | 5.34 ns | 6.47 ns | 4.04 ns | comparator |
+| Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.03 ns | 0.08 ns | 0.21 ns | comparator |
+| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.084 mV | 0.105 mV | 0.292 mV | comparator |
+| I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.94 | 16.08 | sources |
+| Source units' saturation margin at the ramps' top | 50 mV | 306 mV | 95 mV | 615 mV | sources |
+| Steering cascode margins, I1 and I2 | 50 mV | 533, 511 mV | 677, 648 mV | 330, 318 mV | sources |
 | Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
@@ -83,12 +87,12 @@ The tt column of the convert bench, as `make typ` prints it:
 
 | dT (ps) | 100 | 120 | 150 | 200 | 300 | 500 | 700 | 1000 | 1250 | 1500 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| code | 6 | 7 | 7 | 10 | 12 | 19 | 25 | 35 | 43 | 51 |
-| 129 dT / 4 ns | 3.23 | 3.87 | 4.84 | 6.45 | 9.67 | 16.13 | 22.58 | 32.25 | 40.31 | 48.38 |
-| crossing after start (ns) | 22.96 | 26.00 | 30.23 | 36.98 | 49.90 | 75.61 | 101.18 | 139.60 | 171.58 | 203.53 |
+| code | 4 | 6 | 7 | 9 | 11 | 18 | 24 | 35 | 42 | 51 |
+| 129 dT / 4 ns | 3.23 | 3.87 | 4.84 | 6.45 | 9.68 | 16.13 | 22.58 | 32.25 | 40.31 | 48.37 |
+| crossing after start (ns) | 18.66 | 22.95 | 26.97 | 33.51 | 46.58 | 72.65 | 98.47 | 137.13 | 169.27 | 201.38 |
 
-The codes sit about 3 counts above 129 dT / 4 ns because the intercept (84.6 ps at the input, 11 ns
-of comparator and steering delay at the output) is counted too.
+The codes sit up to 3 counts above 129 dT / 4 ns because the intercept (56.4 ps at the input,
+7.3 ns of comparator and steering delay at the output) is counted too.
 
 ## Use
 
