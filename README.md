@@ -102,8 +102,8 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   over ten intervals, printing each code against 129 dT / 4 ns.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
-  pending list. In a fresh clone on 8 cores it takes about 23 minutes (139 CPU minutes), most
-  of it in the mismatch samples and the wake bench.
+  pending list. In a fresh clone on 8 cores it took 47.5 minutes (231 CPU minutes) with other
+  simulations sharing the machine, most of it in the mismatch samples and the wake bench.
 
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
 bench over its samples. `make layout`, `make model`, `make dnl` and `make datasheet` are not built
