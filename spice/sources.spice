@@ -122,7 +122,7 @@ XU8 s2 source_gate n7 n6 sky130_fd_pr__pfet_01v8 W=6 L=3 ad=1.74 as=1.74 pd=12.5
 * inverse gain, and the current into s1's capacitance is lost to ramp1, so the cascode is long
 * enough to hold that near 0.3% (0.15 um lost 1.2% at tt). XR2 runs at XR1's current density,
 * so s2 sits near s1 and the two stacks see the same drain level.
-XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s1 moves 2 to 4% of ramp1; 100 mV left to the units at ss_cold
+XR1 ramp1 gate_ramp1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ s1 moves 3 to 5% of ramp1; 100 mV left to the units at ss_cold
 XD1 dump1_node gate_dump1 s1 s1 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XR1, so s1 stays put
 XR2 ramp2 gate_ramp2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ W/L a sixteenth of XR1's, so s2 sits at s1
 XD2 dump2_node gate_dump2 s2 s2 sky130_fd_pr__pfet_01v8 W=0.42 L=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
