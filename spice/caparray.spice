@@ -35,8 +35,4 @@ XD14 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
 XD15 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
 XD16 VSSA VSSA sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
 
-* WIRING ESTIMATE
-* Top-plate straps, ramp2 eight times ramp1, to be replaced by extraction.
-Cw1 ramp1 VSSA 3f
-Cw2 ramp2 VSSA 24f
 .ends caparray

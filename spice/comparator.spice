@@ -12,18 +12,26 @@ xmbias_off ibias sleep_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=
 xmtail1 tail1 ibias VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Pair in its own n-well on tail1. Minimum length for the lowest |Vt|, which sets the input
 * range; 8 um for gm at 10 uA with about 5 fF on each ramp.
-xmin1 s1a ramp1 tail1 tail1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmin2 s1b ramp2 tail1 tail1 sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 30 kohm loads: 0.3 V of drop keeps the pair saturated at ff with the ramps at VSSA, gives a
-* gain near 3, and clips the overdrive so the stage recovers within one time constant.
-xrload1 s1a VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=34
-xrload2 s1b VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=34
+* Each side is two halves, drawn A B B A about the pair's centre.
+xmin1a s1a ramp1 tail1 tail1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin2a s1b ramp2 tail1 tail1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin2b s1b ramp2 tail1 tail1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmin1b s1a ramp1 tail1 tail1 sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 23 kohm loads: 0.23 V of drop keeps the pair saturated at ff with the ramps at VSSA, gives a
+* gain near 2.5, and clips the overdrive so the stage recovers within one time constant. With
+* 30 kohm the pair sat 22 mV from triode in auto-zero at ff, 105 C and high R, and the offset
+* sigma read 1.56 mV there.
+xrload1 s1a VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=26
+xrload2 s1b VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=26
 
 * OFFSET STORAGE
 * 85 fF: ten times the second stage's gate, yet 30 kohm settles it with a 2.6 ns time constant,
 * so 25 ns of auto-zero after an over-range conversion leaves well under 1 mV. Bottom plates on s1.
-xcstore1 g2a s1a sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
-xcstore2 g2b s1b sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+* Two halves a side, drawn A B B A.
+xcstore1a g2a s1a sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xcstore2a g2b s1b sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xcstore2b g2b s1b sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
+xcstore1b g2a s1a sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45
 * The switches take az itself, with no gate in between, so they open before ramp1 has moved
 * the first stage. The sleep switches in parallel keep the gates defined in sleep.
 xmaz1 g2a az d2a VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -50,10 +58,11 @@ xmout2_off out2 sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.
 xrgain out2 d2a VSSA sky130_fd_pr__res_high_po w=0.35 l=150
 
 * THIRD STAGE
-* out2 drives a current-source-loaded NMOS through 20 fF. The NMOS is shorted gate to drain
+* out2 drives a current-source-loaded NMOS through 35 fF. The NMOS is shorted gate to drain
 * during auto-zero, so the stage trips exactly at out2's auto-zero level and the second stage's
-* offset drops out. Small NMOS for a small load on g3; 3 uA load.
-xcc3 g3 out2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* offset drops out. 6 uA load and L = 0.5 um for gain: with 3 uA and 0.15 um, o3 slewed at
+* 0.12 V/ns into its drawn wiring and rose only 0.4 V for a 14 mV input at ff and 105 C.
+xcc3 g3 out2 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xmaz3 g3 az o3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The NMOS switch passes the trip level (0.75 V at ss and 0 C) only in subthreshold. When out2's
 * fall early in auto-zero drags g3 below its trip, o3 goes high and g3 crept back at 1.5 mV/ns,
@@ -62,16 +71,18 @@ xmaz3 g3 az o3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * from o3 into g3 at ff and 105 C through a conversion.
 xmaz3p g3 azs_n o3 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmsleep3 g3 sleep_held o3 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmcs o3 g3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcs_load o3 ibias VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmcs o3 g3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcs_load o3 ibias VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmo3_off o3 sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * OUTPUT
 * o3 rests near 0.6 V during auto-zero: the long NMOS keeps that inverter's current small there.
+* The PMOS is 0.25 um long, which brings the inverter's threshold down to about 0.95 V at ff and
+* 105 C, where o3 rose only to 1.05 V before a 0.1 ns conversion crossed.
 * A PMOS that is off in sleep is 0.3 um long: at 0.15 um an off pfet_01v8 leaks about 0.1 uA per um
 * at ff and 105 C.
 xmia1 x1 o3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmia2 x1 o3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmia2 x1 o3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xmib1 x2 x1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmib2 x2 x1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -92,35 +103,18 @@ xmc6 hold_az azs_n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.3 ad=0.189 as=0.
 xmc7 sleep_n sleep_held VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmc8 sleep_n sleep_held VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.3 ad=0.189 as=0.189 pd=1.88 ps=1.88
 
-* OUTPUT HOLD
-* crossed stays low for 4 to 6 ns after az falls: release charges from 6 uA into about 18 fF.
-* The switch sits on the supply side, so no charged node is dumped onto release.
-xmh1 hp hold_az VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmh2 release ibias hp VDDA sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmh3 release hold_az VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmh4 release VSSA sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xmh5 hold release VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmh6 hold release VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.65 l=0.3 ad=0.189 as=0.189 pd=1.88 ps=1.88
+* OUTPUT ARM
+* crossed is held low after az falls until the stages have once shown ramp1 above ramp2 (x2
+* high), so the kick of the auto-zero release never reads as a crossing. The drawn stages take up
+* to 13 ns at ff and 105 C to recover from it, and a fixed 5 ns hold let short conversions cross
+* early. hold = NOR(x2, armed) and armed = NOR(hold_az, hold).
+xmh1 hold x2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh2 hold armed VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh3 hp x2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmh4 hold armed hp VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmh5 armed hold_az VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh6 armed hold VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmh7 hq hold_az VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmh8 armed hold hq VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* WIRE LOADS (estimates until layout)
-* tail1 and tail2 include their n-wells, s1a, s1b and out2 the MIM bottom plates.
-cw_ibias ibias VSSA 3f
-cw_tail1 tail1 VSSA 10f
-cw_s1a s1a VSSA 5f
-cw_s1b s1b VSSA 5f
-cw_g2a g2a VSSA 2f
-cw_g2b g2b VSSA 2f
-cw_tail2 tail2 VSSA 15f
-cw_c2a c2a VSSA 2f
-cw_c2b c2b VSSA 2f
-cw_d2a d2a VSSA 2f
-cw_out2 out2 VSSA 3f
-cw_g3 g3 VSSA 1f
-cw_o3 o3 VSSA 1f
-cw_x1 x1 VSSA 1f
-cw_x2 x2 VSSA 1f
-cw_azs_n azs_n VSSA 1f
-cw_hold_az hold_az VSSA 1f
-cw_release release VSSA 1f
-cw_hold hold VSSA 1f
 .ends comparator

@@ -49,7 +49,6 @@ XMPS3 slave_b clear_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as
 Xq slave_b q VDDA VSSA sources_inv wn=3 wp=8 $ drives the steering and reset gates directly
 XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
-Cw_q q VSSA 2f $ wiring estimate
 .ends sources_latch
 
 .subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped ramp_reset VDDA VSSA
@@ -62,7 +61,6 @@ Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
 
 Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4
 Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
-Cw_started_b started_b VSSA 12f
 
 * OUTPUT COPIES
 * The logic and the I2 steering hang on buffered copies, so the latch nodes carry the timed loads only.
@@ -74,11 +72,9 @@ Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
 * RAMP RESET
 * Held until the start latch fires, so no leakage builds up on the ramps while the converter waits.
 * In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
-Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ nine reset gates and the auto-zero, opens ahead of I1
-Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=1.26 wp=2.52 $ load twin on the stop latch
+Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ nine reset gates, the auto-zero and 60 fF of wiring (extracted); opens ahead of I1
+Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ load twin on the stop latch
 Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=5 wp=8 $ load twin of on1_b on the stop latch
-Cw_on1_twin on1_twin VSSA 5f
-Cw_twin reset_twin VSSA 10f
 
 * I1 STEERING
 * The ramp device conducts between the start and stop latch edges and the dump device at every
@@ -89,13 +85,13 @@ Cw_twin reset_twin VSSA 10f
 * put. Full-swing inverters crossed at mid-supply and left both devices off for 30 to 50 ps at
 * each edge at ss_cold.
 Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=5 wp=8 $ its edges must settle inside 0.1 ns
-XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ always on
-XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=3.36 L=0.18 ad=0.97 as=0.97 pd=7.3 ps=7.3
-Xon1 on1_b on1 VDDA VSSA sources_inv wn=1.68 wp=3.36
-XMRD gate_ramp1 on1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the cascode gate at VSSA
-XMRU VDDA on1_d gate_ramp1 VSSA sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ a third of the pull-down, so the off edge trails
-XMDD gate_dump1 on1_d VSSA VSSA sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDU VDDA on1 gate_dump1 VSSA sky130_fd_pr__nfet_01v8 W=0.7 L=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ always on
+XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=6.72 L=0.18 ad=1.95 as=1.95 pd=14.02 ps=14.02
+Xon1 on1_b on1 VDDA VSSA sources_inv wn=3.36 wp=6.72
+XMRD gate_ramp1 on1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the cascode gate at VSSA; sized for 15 to 25 fF of drawn wiring
+XMRU VDDA on1_d gate_ramp1 VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ a third of the pull-down, so the off edge trails
+XMDD gate_dump1 on1_d VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDU VDDA on1 gate_dump1 VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * I2 STEERING
 * Not timed: a delay of d in I2 moves the crossing by d, which is d/129 at the input.
@@ -143,15 +139,4 @@ XP6 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 
 XP7 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP8 ramp2 VDDA s2 s2 sky130_fd_pr__pfet_01v8 W=4 L=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRING ESTIMATES
-Cw_s1 s1 VSSA 5f
-Cw_s2 s2 VSSA 5f
-Cw_gate1 gate_ramp1 VSSA 3f
-Cw_dump1 gate_dump1 VSSA 3f
-Cw_on1 on1 VSSA 2f
-Cw_on1_d on1_d VSSA 2f
-Cw_reset ramp_reset VSSA 10f
-Cw_gate source_gate VSSA 20f
-Cw_started start_q VSSA 3f
-Cw_stopped stop_q VSSA 3f
 .ends sources
