@@ -21,7 +21,7 @@ These limits are still missed and stand in signoff/pending with their best figur
      - two (below, "Spread of the stretch factor over mismatch")
    * - bias_wake at ff_hot
      - 51.0 ns against 45 ns
-     - one (below, "Wake of the source gate")
+     - two (below, "Wake of the source gate")
    * - jitter (stretch row)
      - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps
      - one (below, "Jitter estimate")
@@ -254,6 +254,39 @@ Wake of the source gate
 - Cause: the units and the reference diode went from W=6 L=2 to W=6 L=3 for matching, which adds
   half again to the gate capacitance that the diode's excess current must charge at wake.
 - Not fixed yet.
+
+Runs on a scratch copy of the startup deck with the wake harness alone (schematics, signoff's
+start-up file) split the time at ff_hot:
+
+- The last part of the approach is the diode loop's own time constant, about 1.7 pF on the 177 uS
+  of the four diode units at 38.6 uA. I1's error falls with 9.5 ns at ff_hot, 8.5 ns at tt and
+  8.7 ns at ss_cold.
+- ff_hot enters that tail from further away, because source_gate must rise to 0.67 V there
+  against 0.38 V at tt and 0.18 V at ss_cold. I1 is still 55% high 10 ns after release at ff_hot,
+  against 26% at tt and 12% at ss_cold.
+- The diode sink is not settled early either. The beta multiplier overshoots to 3.4 times its
+  current after the injection and recovers with about 2.1 ns, and the threshold-referenced sink
+  amplifies that error, so the sink is 60% to 90% low from 3 to 8 ns and within 0.5% only after
+  17.8 ns (ff_hot), 19.6 ns (tt) and 23.7 ns (ss_cold). The original loop is slow enough that this
+  does not show in bias_wake. Any faster drive of source_gate that follows the live sink pushes
+  the gate past its working level while the sink is low.
+
+Attempt 2, not kept: a boost that senses the diode's own excess current, so it has no mismatch
+step. The diode's drain reaches the release switch through about 97 kohm of res_high_po
+(l = 200 um) with a diode-connected NMOS (W=2 L=0.15) across it, and a second NMOS of the same
+size, gate on the drain, pushes a copy of the excess into source_gate from a PMOS of four core
+copies (W=8 L=0.5 on pmirror). At equilibrium the resistor carries nothing, so the final I1 did not
+move (38.569 uA at ff_hot).
+
+- The wake harness alone gave 45.8 ns at ff_hot. I1 fell 10% below its final value at 10 ns while
+  the sink was low, and the tail was slower than before, because the resistor lets the drain
+  stand above source_gate and the sink's output conductance then takes part of the excess.
+- An NMOS across the resistor, closed by a timer (a MIM charged from one core copy after start
+  falls), gave 42.1 ns at ff_hot with W=L=14 um, but 53.6 ns with 10 um and 49.7 ns with 18 um.
+  I1 still went 12% low at 10 ns. The result rests on the timer landing inside a narrow window,
+  so it was not kept, and tt and ss_cold were not run with it.
+- A faster drive of source_gate needs a sink that is settled when the drive acts. The core's
+  recovery after the injection is the first thing to shorten.
 
 Comparator bias after release
 -----------------------------
