@@ -120,8 +120,9 @@ let c1 = abs(imag(i(vsense_one)))/(2*pi*1e6)
 let c2 = abs(imag(i(vsense_two)))/(2*pi*1e6)
 let gain_store = abs(v(xnoise.g2b) - v(xnoise.g2a))
 let gain_couple = abs(v(xnoise.g3))
-let c_store1 = @c.xnoise.xcstore1.c1[capacitance]
-let c_store2 = @c.xnoise.xcstore2.c1[capacitance]
+* each storage capacitor is two halves
+let c_store1 = @c.xnoise.xcstore1a.c1[capacitance] + @c.xnoise.xcstore1b.c1[capacitance]
+let c_store2 = @c.xnoise.xcstore2a.c1[capacitance] + @c.xnoise.xcstore2b.c1[capacitance]
 let c_couple = @c.xnoise.xcc3.c1[capacitance]
 echo "C1 $&c1 F, C2 $&c2 F, storage $&c_store1 F and $&c_store2 F, coupling $&c_couple F"
 echo "c1 $&c1" >> jitter_values.txt

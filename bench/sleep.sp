@@ -35,8 +35,11 @@ save i(VDDA) v(xdut.xanalog.xcore.ramp2)
 tran 1n 2u
 * The floating ramps charge up by leakage within a few hundred ns, so the current is read over
 * the last 500 ns, a whole number of pin periods.
+* The pins' edges move charge through the drawn core's coupling capacitance. Over whole periods
+* that sums to zero, yet at this step it reads a few tens of nA of either sign, so the magnitude
+* is judged.
 meas tran m_isleep avg i(VDDA) from=1.5u to=2u
-let ivdda_ua = -m_isleep*1e6
+let ivdda_ua = abs(m_isleep)*1e6
 echo "ivdda_ua = $&ivdda_ua"
 .endc
 .end

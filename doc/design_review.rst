@@ -73,7 +73,9 @@ signoff/pending.
      - VDDA and VPWR 0.36 V apart make microamps of leakage in sleep.
      - serious
      - One supply at two pins, joined within 50 mV.
-     - not run yet: sleep and convert with the supplies 50 mV apart
+     - doc/crossings.rst, "Supplies apart": sleep at tt, ss_cold and ff_hot and convert at tt
+       with VDDA and VPWR 50 mV apart both ways, all met (run outside CI on schematics before the
+       core was drawn)
    * - R11
      - The intercept budget took the comparator delay at the typical slope.
      - serious

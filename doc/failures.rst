@@ -8,7 +8,8 @@ Open misses
 -----------
 
 These limits are still missed and stand in signoff/pending with their best figures, from
-``signoff run signoff/figslope.toml`` on schematics.
+``signoff run signoff/figslope.toml`` with the drawn core extracted into the whole-circuit
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -16,14 +17,21 @@ These limits are still missed and stand in signoff/pending with their best figur
    * - Row
      - Best figure
      - Attempts recorded
-   * - stretch_mismatch at ss_cold and ff_hot
-     - 126.59 to 134.35 and 125.24 to 138.34 against 123.84 to 134.16 (tt 127.93 to 134.02, met)
-     - two (below, "Spread of the stretch factor over mismatch")
+   * - function, stretch, linearity, intercept at ss_cold (extracted)
+     - 9.325 LSB, 138.1, 255.7 ps, 202.1 ps; all from the 0.1 ns conversion crossing early
+     - five (below, "Comparator on the drawn core")
+   * - linearity at ff_hot, intercept at tt (extracted)
+     - 15.36 ps against 15, 153.7 ps against 150
+     - as above; the comparator's delay on the drawn core is 9 to 13 ns
+   * - stretch_mismatch and intercept_mismatch (extracted)
+     - tt 128.95 to 134.33 and 84.8 to 194.7 ps; no value for 18 ff_hot samples at 0.1 ns
+     - two for the spread (below, "Spread of the stretch factor over mismatch"), five for the
+       comparator
    * - bias_wake at ff_hot
-     - 51.0 ns against 45 ns
+     - 50.6 ns against 45 ns
      - two (below, "Wake of the source gate")
    * - jitter (stretch row)
-     - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps
+     - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
      - one (below, "Jitter estimate")
 
 Current ratio of the source units
@@ -295,6 +303,57 @@ Comparator bias after release
   units slew its mirror gates at about 30 mV/ns. A boost sink now pulls ibias down after release
   until a 0.3 copy of the comparator's diode outruns a 1 uA reference (bench startup prints
   settle_comp_wake_ns: 26.5 ns at tt, 29.8 ns at ss_cold, 22.1 ns at ff_hot).
+
+Wiring of the drawn core
+------------------------
+
+- Failed: the first drawing of layout/core.tcl ran every net that reaches two rows up a metal1
+  spine right of the rows. The extraction (``signoff extract signoff/core.toml core``) put 60 to
+  120 fF on ramp_reset, g2a, g2b, g3 and out2, against the 1 to 10 fF of the schematic
+  estimates, and ramp1 sat 17 mV low after the reset opened, which cost 137 ps of I1's window at
+  tt (bench ramps of signoff/core.toml, figure window_loss_ps).
+- Cause: long tracks to a far spine, and a ramp1 track beside the ramp_reset track (1.75 fF,
+  where ramp2, with eight times the capacitance, saw 1 fF).
+- Fix: metal4 spines placed near the middle of each net's terminals, the ramps' tracks lowest
+  in their channel with VSSA between them and the switching nets, the reset NOR three times
+  wider, and the steering drive beside its steering pair at twice its width. A metal4 ballast
+  on the VSSA plane beside the array brings ramp2's wiring to eight times ramp1's (7.99 to 8.03
+  from the extracted capacitance). ramp_gain then reads 125.4 to 126.5 over the corners.
+
+Comparator on the drawn core
+----------------------------
+
+- Failed: with the extracted core, ``signoff sim signoff/figslope.toml convert`` gave INL of
+  103, 120 and 347 ps at tt, ss_cold and ff_hot. The short conversions crossed early, at ff_hot
+  right after the 5 ns output hold.
+- Cause: the drawn wiring on out2, d2a, g3 and o3 slows the second and third stages, and the
+  kick of the auto-zero release drives out2 the wrong way. At ff and 105 C the stages took up to
+  13 ns to show ramp1 above ramp2 after a 0.1 ns interval. Deleting the extracted capacitance of
+  g3, o3, x1 and x2 alone in a copy of the netlist put the crossing back after the ramps met.
+- Attempts: a longer hold (10 and 15 ns) still ended before the stages had recovered at ff_hot.
+  Moving the second and third stages into one row cut g2a, g2b, g3 and o3 to under 22 fF but
+  left out2 near 33 fF. The third stage now runs at 6 uA with an NMOS of L = 0.5 um, and xcc3
+  is 35 fF.
+- Fix kept: the timed hold is replaced by an arm latch. crossed stays low after the auto-zero
+  until the stages have once shown ramp1 above ramp2, so no kick can read as a crossing. The x1
+  inverter's PMOS is 0.25 um long, so the stage output at ff_hot reaches its threshold.
+- Still open: a scratch run of the ramps deck with a 0.1 ns interval still crosses 18 ns early at
+  ss_cold (the stages arm on the kick and then swing back); 0.12 and 0.15 ns do not. The whole
+  run shows the same at 0.1 ns on the convert and mismatch benches at ss_cold.
+- Tried and not kept: arming only after a timed wait of about 15 ns (the old hold timer resetting
+  the arm latch). The 0.1 ns conversion at ss_cold then crossed 14 ns after the ramps met, but
+  at ff_hot the stages showed the ramps' order only while the wait still ran, so that
+  conversion never crossed. The wait would have to be longer at ss_cold than at ff_hot by more
+  than the timer's own spread gives.
+
+Comparator offset at ff with high R
+-----------------------------------
+
+- Failed: comparator_offset read 1.56 mV sigma at ff, 1.98 V, 105 C with R and C high
+  (``signoff sim crossings/figslope.toml comparator --corner ff_rc_high --samples 10``).
+- Cause: the 30 kohm loads left the input pair 22 mV from triode in auto-zero there.
+- Fix: 23 kohm loads (l = 26). The same run reads 0.218 mV with the present comparator; the
+  three locked corners read 0.096 to 0.218 mV over 30 samples.
 
 Bench notes
 -----------
