@@ -22,7 +22,7 @@ benches.
      - five (below, "Comparator on the drawn core")
    * - linearity at ff_hot, intercept at tt (extracted)
      - 15.36 ps against 15, 153.7 ps against 150
-     - as above; the comparator's delay on the drawn core is 9 to 13 ns
+     - as above; the comparator's delay on the drawn core is 4 to 13 ns
    * - stretch_mismatch and intercept_mismatch (extracted)
      - tt 128.95 to 134.33 and 84.8 to 194.7 ps; no value for 18 ff_hot samples at 0.1 ns
      - two for the spread (below, "Spread of the stretch factor over mismatch"), five for the

@@ -7,6 +7,21 @@ file mkdir $work/cells
 
 # NETLIST
 # The core's schematics, flattened. Nets inside a block take the instance path as prefix.
+# Words of a line as {positional name=value}, names in lower case.
+proc split_words {words} {
+    set positional {}
+    set named [dict create]
+    foreach word $words {
+        if {[string first = $word] > 0} {
+            lassign [split $word =] k v
+            dict set named [string tolower $k] $v
+        } else {
+            lappend positional $word
+        }
+    }
+    return [list $positional $named]
+}
+
 proc read_cells {files} {
     set cells [dict create]
     foreach file $files {
@@ -21,16 +36,7 @@ proc read_cells {files} {
             set key [string tolower [lindex $words 0]]
             if {$key eq ".subckt"} {
                 set name [lindex $words 1]
-                set ports {}
-                set params {}
-                foreach word [lrange $words 2 end] {
-                    if {[string first = $word] > 0} {
-                        lassign [split $word =] k v
-                        dict set params [string tolower $k] $v
-                    } else {
-                        lappend ports $word
-                    }
-                }
+                lassign [split_words [lrange $words 2 end]] ports params
                 dict set cells $name [dict create ports $ports params $params body {}]
             } elseif {$key eq ".ends"} {
                 set name ""
@@ -59,16 +65,7 @@ proc flatten {cell path nets params} {
     foreach words [dict get $def body] {
         set name [lindex $words 0]
         if {![string match -nocase x* $name]} { error "$path$name: only subcircuits and kit devices can be drawn" }
-        set args {}
-        set kv [dict create]
-        foreach word [lrange $words 1 end] {
-            if {[string first = $word] > 0} {
-                lassign [split $word =] k v
-                dict set kv [string tolower $k] $v
-            } else {
-                lappend args $word
-            }
-        }
+        lassign [split_words [lrange $words 1 end]] args kv
         set model [lindex $args end]
         set conn {}
         foreach net [lrange $args 0 end-1] {

@@ -52,47 +52,89 @@ so the first conversion needs no calibration.
 
 ## Results
 
-Every figure below is from the schematics (every analog block on transistors, estimated wire
-loads, no layout extracted yet) and from one `signoff run signoff/figslope.toml`, whose benches
-can be repeated one at a time with `signoff sim signoff/figslope.toml BENCH --corner C`, where
-BENCH is the bench named in the last column. The limits are the specification's; rows marked
-"missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C
-with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
+The whole-circuit benches (convert, mismatch, wake, sleep) simulate the drawn core, extracted
+with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The block
+benches (sources, comparator, startup, jitter) simulate the schematics through
+bench/core_schematic.spice, because they probe devices inside the core. Every figure below is
+from one `signoff run signoff/figslope.toml`, except the sleep figure at ss_cold and the jitter
+estimate, which come from `signoff sim signoff/figslope.toml sleep --corner ss_cold` and
+`signoff sim signoff/figslope.toml jitter --corner tt` after those two benches were mended (the
+sleep bench now prints the magnitude of a current that averages to zero, the jitter bench reads
+the split storage capacitors). `make corners` and `make mc` run the same convert, wake and
+mismatch benches; they were not run as targets of their own. The limits are the specification's;
+rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
+1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error against 129 dT / 4 ns | 9 LSB | 2.75 | 3.88 | 1.13 | convert |
-| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 129.68 | 128.88 | 129.79 | convert |
-| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 127.93 to 134.02 | 126.59 to 134.35 (missed) | 125.24 to 138.34 (missed) | mismatch |
-| Deviation from the best-fit line, input-referred | 15 ps | 12.35 ps | 10.38 ps | 8.38 ps | convert |
-| Intercept, input-referred | +-150 ps | 56.4 ps | 100.5 ps | 12.5 ps | convert |
-| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 21.2 to 64.9 ps | 60.2 to 116.8 ps | -110.3 to 85.0 ps | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.41 | 0.29 | 0.65 | wake |
-| First valid code after release | 300 ns | 271.5 ns | 275.6 ns | 267.5 ns | wake |
-| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.022 uA | 0.062 uA | 0.079 uA | sleep |
-| Analog supply current at 4 MS/s | 200 uA at tt | 181.6 uA | 147.8 uA | 227.8 uA (not judged) | convert |
-| Bias within 1% after supply ramp or release | 100 ns | 49.7 ns | 54.9 ns | 51.3 ns | startup |
-| Source current within 0.5% after release | 45 ns | 43.0 ns | 40.7 ns | 51.0 ns (missed) | startup |
-| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 7.93 ps | 6.60 ps | 10.75 ps | jitter |
-| Comparator delay on a 1.3 mV/ns ramp | 10 ns | 5.34 ns | 6.47 ns | 4.04 ns | comparator |
-| Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.03 ns | 0.08 ns | 0.21 ns | comparator |
-| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.084 mV | 0.105 mV | 0.292 mV | comparator |
-| I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.94 | 16.08 | sources |
-| Source units' saturation margin at the ramps' top | 50 mV | 306 mV | 95 mV | 615 mV | sources |
-| Steering cascode margins, I1 and I2 | 50 mV | 533, 511 mV | 677, 648 mV | 330, 318 mV | sources |
+| Code error against 129 dT / 4 ns | 9 LSB | 5.75 | 9.33 (missed) | 2.63 | convert |
+| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 129.91 | 138.10 (missed) | 129.70 | convert |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 128.95 to 134.33 (missed) | 116.8 to 190.1 (missed) | no value for 18 samples (missed) | mismatch |
+| Deviation from the best-fit line, input-referred | 15 ps | 14.24 ps | 255.7 ps (missed) | 15.36 ps (missed) | convert |
+| Intercept, input-referred | +-150 ps | 153.7 ps (missed) | 202.1 ps (missed) | 56.3 ps | convert |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 84.8 to 194.7 ps (missed) | missed | no value for 18 samples (missed) | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.50 | 0.26 | 0.66 | wake |
+| First valid code after release | 300 ns | 287.5 ns | 299.6 ns | 275.5 ns | wake |
+| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.019 uA | 0.020 uA | 0.115 uA | sleep |
+| Analog supply current at 4 MS/s | 200 uA at tt | 190.4 uA | 154.4 uA | 239.8 uA (not judged) | convert |
+| Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.4 ns | startup |
+| Source current within 0.5% after release | 45 ns | 42.7 ns | 40.4 ns | 50.6 ns (missed) | startup |
+| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 8.0 ps | not rerun | not rerun | jitter |
+| Comparator delay on a 1.3 mV/ns ramp (schematic) | 10 ns | 6.35 ns | 7.00 ns | 6.95 ns | comparator |
+| Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.016 ns | 0.086 ns | 0.069 ns | comparator |
+| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.18 mV worst of three | | | comparator |
+| I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.93 | 16.08 | sources |
+| Source units' saturation margin at the ramps' top | 50 mV | 304 mV | 92 mV | 615 mV | sources |
+| Steering cascode margins, I1 and I2 | 50 mV | 522, 499 mV | 667, 638 mV | 318, 306 mV | sources |
+| 1 + slope ratio of the ramps, extracted core alone (signoff/core.toml) | 123.84 to 134.16 | 125.8 | 125.4 | 126.5 | ramps |
 | Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
-The tt column of the convert bench, as `make typ` prints it:
+On the drawn core the conversion works at every corner from 0.12 to 1.5 ns. The misses come
+from the comparator: its wiring slows the second and third stages, so its delay is 4 to 13 ns
+in the whole circuit (3 to 6 ns on the schematic) and, for the 0.1 ns interval, the stages take
+until about the crossing to recover from the auto-zero release. At ss_cold that conversion
+crosses 6.9 ns after start; without it the other nine intervals give a stretch of 129.5. At
+ff_hot several mismatch samples never cross at 0.1 ns. doc/failures.rst records the attempts.
+
+The tt column of the convert bench (extracted core):
 
 | dT (ps) | 100 | 120 | 150 | 200 | 300 | 500 | 700 | 1000 | 1250 | 1500 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| code | 4 | 6 | 7 | 9 | 11 | 18 | 24 | 35 | 42 | 51 |
-| 129 dT / 4 ns | 3.23 | 3.87 | 4.84 | 6.45 | 9.68 | 16.13 | 22.58 | 32.25 | 40.31 | 48.37 |
-| crossing after start (ns) | 18.66 | 22.95 | 26.97 | 33.51 | 46.58 | 72.65 | 98.47 | 137.13 | 169.27 | 201.38 |
+| code | 8 | 9 | 10 | 12 | 15 | 21 | 27 | 38 | 45 | 54 |
+| 129 dT / 4 ns | 3.22 | 3.87 | 4.84 | 6.45 | 9.67 | 16.12 | 22.58 | 32.25 | 40.31 | 48.37 |
+| crossing after start (ns) | 30.982 | 36.079 | 40.242 | 46.542 | 58.889 | 84.442 | 110.443 | 149.622 | 182.257 | 214.865 |
 
-The codes sit up to 3 counts above 129 dT / 4 ns because the intercept (56.4 ps at the input,
-7.3 ns of comparator and steering delay at the output) is counted too.
+The codes sit up to 6 counts above 129 dT / 4 ns because the intercept (153.7 ps at the input,
+the comparator's delay and the steering at the output) is counted too.
+
+## Core layout
+
+![core layout](core_layout.png)
+
+layout/core.tcl draws sources, caparray, resetsw and comparator as one cell with Magic and the
+kit's device generators (`make draw`; core_layout.png is made by `make core_layout.png`). Every
+device has its own guard ring. Devices stand in rows, each terminal rises straight to its net's
+track in the channel above the row (drains and sources on metal1, gates and resistor ends on
+metal3, MIM plates on metal4), and a net on more than one row meets on a metal4 spine near the
+middle of its terminals. The core is about 205 by 238 um (53,194 um2).
+
+- The eight source units stand in one row, D 1 5 6 2 3 7 8 4 D (I1 units 1 to 4, the stack 5 to
+  8), common-centroid with a dummy unit at each end. Each unit sits in its own well and guard
+  ring, the split wells of the stack included, so every unit sees the same well edge.
+- C1 is the centre of a 5 by 5 MIM array: the eight units around it are C2 and the outer ring is
+  sixteen dummies with both plates on VSSA. The top plates are strapped in the gaps between
+  rows, ramp2 out to the left and ramp1 to the right.
+- ramp2's wiring carries eight times ramp1's: a metal4 ballast on a VSSA plate beside the array
+  is set from the extracted capacitance (ramp1 25.6 fF, ramp2 205 fF, ratio 8.01). ramp1's track
+  runs lowest in its channel with VSSA between it and the reset and steering tracks.
+- The comparator's input pair and its storage capacitors are each two halves a side, A B B A.
+
+`make layout` draws the core and runs `signoff run signoff/core.toml`: KLayout's and Magic's DRC,
+LVS against spice/core.spice and its blocks, capacitance extraction, the ramps bench on the
+extraction, and the planted layout fault (one C2 unit's strap left out, which LVS catches). In
+signoff/figslope.toml the core's layout key puts the same extraction into every bench that
+instantiates core; each run's cells.spice holds it.
 
 ## Use
 
@@ -106,11 +148,15 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   simulations sharing the machine, most of it in the mismatch samples and the wake bench.
 
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
-bench over its samples. `make layout`, `make model`, `make dnl` and `make datasheet` are not built
-yet and fail with a message.
+bench over its samples. `make layout` draws and checks the core. `make model`, `make dnl` and
+`make datasheet` are not built yet and fail with a message.
+
+Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
+105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
+crossings/figslope.toml) and the sleep and convert benches with VDDA and VPWR 50 mV apart.
 
 The project needs `signoff` (the sign-off command, installed with its own tests), ngspice 45 with
-d_cosim, Verilator, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the sky130A kit
+d_cosim, Verilator, Icarus Verilog, Magic with the sky130A set-up, Python 3 with numpy, scipy and pytest, and the sky130A kit
 under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. While anything stands in
 signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 
@@ -120,8 +166,10 @@ signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 |---|---|
 | spice/ | one block a file (bias, sources, caparray, comparator, resetsw), core.spice and figslope_analog.spice joining them, figslope_logic.spice with the logic's port cells and d_cosim, figslope.spice for the macro |
 | rtl/ | figslope_ctrl.sv and its cosimulation wrapper |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and core_schematic.spice for the block benches |
+| layout/ | core.tcl (Magic drawing of the core) and plot.py (core_layout.png) |
+| crossings/ | a configuration that adds the passives-against-transistors corners, for runs outside CI |
 | figslope/ | measurement code: raw files, crossing times, best-fit line, jitter estimate |
 | tests/ | pytest of the measurement code, logic benches, test inputs in tests/cases |
-| signoff/ | figslope.limits.toml (locked copy), figslope.toml, pending |
-| doc/ | design review table and design failures |
+| signoff/ | figslope.limits.toml (locked copy), figslope.toml, core.toml (the drawn core), pending |
+| doc/ | design review table, design failures, crossings |
