@@ -30,6 +30,9 @@ benches.
    * - bias_wake at ff_hot
      - 50.6 ns against 45 ns
      - two (below, "Wake of the source gate")
+   * - sources at the R and C crossings (outside CI)
+     - 15.7 mV margin and ratio 15.68 at ss, R low; ratio 16.119 at ff, R high
+     - none yet (below, "Source current over the resistor corner")
    * - jitter (stretch row)
      - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
      - one (below, "Jitter estimate")
@@ -354,6 +357,16 @@ Comparator offset at ff with high R
 - Cause: the 30 kohm loads left the input pair 22 mV from triode in auto-zero there.
 - Fix: 23 kohm loads (l = 26). The same run reads 0.218 mV with the present comparator; the
   three locked corners read 0.096 to 0.218 mV over 30 samples.
+
+Source current over the resistor corner
+---------------------------------------
+
+- Failed: at the crossings of passives against transistors (doc/crossings.rst), sources_margin
+  read 15.7 mV and current_ratio 15.68 at ss with R and C low, and current_ratio 16.119 with
+  bias_wake 58.6 ns at ff with R and C high.
+- Cause: the beta multiplier's current follows the resistor corner, 29 uA at ff with high R and
+  46.5 uA at ss with low R, and the locked corners never pair them this way.
+- Not fixed yet, no attempt made. The bias needs a current that does not follow the resistor.
 
 Bench notes
 -----------

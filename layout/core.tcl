@@ -123,7 +123,6 @@ set first_tracks {ramp1 VSSA ramp2 VDDA}
 set segment_um 50
 set gap 300
 set track_pitch 100
-set spine_pitch 120
 
 # DEVICE CELLS
 # One generated cell for each kind of device. Its terminals are read back from the written cell.
@@ -260,7 +259,7 @@ proc kind {model w l} {
     return $result
 }
 
-proc place {cell fixed x y name} {
+proc place {cell x y name} {
     box $x $y $x $y
     getcell $cell
     identify $name
@@ -287,7 +286,7 @@ proc draw_array {x0 y0} {
         for {set j 0} {$j < 5} {incr j} {
             set px [expr {$x0 + $j * $pitch_x}]
             set py [expr {$y0 + $i * $pitch_y}]
-            place $cell $fixed $px $py C_${i}_$j
+            place $cell $px $py C_${i}_$j
             set ox($i,$j) [expr {$px + 1052 - 146}]
             set oy($i,$j) [expr {$py + 906}]
             if {$i == 0 || $i == 4 || $j == 0 || $j == 4} {
@@ -424,7 +423,7 @@ foreach row $rows {
         lassign $outline ox1 oy1 ox2 oy2
         set px [expr {$x - $ox1}]
         set py [expr {$top - $oy2}]
-        place $cell $fixed $px $py [string map {/ .} $name]
+        place $cell $px $py [string map {/ .} $name]
         puts $placement "$name $model $w $l [expr {($px + $ox1) / 200.0}] [expr {($py + $oy1) / 200.0}] [expr {($px + $ox2) / 200.0}] [expr {($py + $oy2) / 200.0}]"
         if {[string match *cap* $model]} { lappend blocked [list [expr {$px + $ox1}] [expr {$px + $ox2}]] }
         set x [expr {$px + $ox2 + $gap}]

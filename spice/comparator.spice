@@ -25,7 +25,7 @@ xrload1 s1a VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=26
 xrload2 s1b VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=26
 
 * OFFSET STORAGE
-* 85 fF: ten times the second stage's gate, yet 30 kohm settles it with a 2.6 ns time constant,
+* 85 fF: ten times the second stage's gate, yet 23 kohm settles it with a 2 ns time constant,
 * so 25 ns of auto-zero after an over-range conversion leaves well under 1 mV. Bottom plates on s1.
 * Two halves a side, drawn A B B A.
 xcstore1a g2a s1a sky130_fd_pr__cap_mim_m3_1 w=4.45 l=4.45

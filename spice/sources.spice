@@ -72,7 +72,7 @@ Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
 * RAMP RESET
 * Held until the start latch fires, so no leakage builds up on the ramps while the converter waits.
 * In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
-Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ nine reset gates, the auto-zero and 60 fF of wiring (extracted); opens ahead of I1
+Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ nine reset gates, the auto-zero and about 80 fF of drawn wiring; opens ahead of I1
 Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ load twin on the stop latch
 Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=5 wp=8 $ load twin of on1_b on the stop latch
 
