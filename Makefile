@@ -17,9 +17,10 @@ all: cosim
 typ: cosim draw
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
+# A missed row fails the target, but only after both benches have run.
 corners: cosim draw
-	$(SIGNOFF) sim $(CONFIG) convert
-	$(SIGNOFF) sim $(CONFIG) wake
+	@status=0; $(SIGNOFF) sim $(CONFIG) convert || status=1; \
+	$(SIGNOFF) sim $(CONFIG) wake || status=1; exit $$status
 
 mc: cosim draw
 	$(SIGNOFF) sim $(CONFIG) mismatch

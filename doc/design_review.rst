@@ -139,9 +139,9 @@ signoff/pending.
        W=6 L=3 with the stack's wells re-tied, the MIM replica removed, and I1/I2 taken from the
        units' own currents.
      - bench sources (row current_ratio, 16 within 0.7% at every corner); bench convert (row
-       stretch, met at tt and ff_hot on the extracted core, missed at ss_cold through the
-       comparator's 0.1 ns crossing); bench ramps of signoff/core.toml (125.4 to 126.5);
-       fault stack_well_tie
+       stretch, met at tt and ss_cold on the extracted core, missed at ff_hot at 123.15 through
+       the bend of the short intervals, listed in signoff/pending); bench ramps of
+       signoff/core.toml (126.7 to 128.0); fault stack_well_tie
    * - V2
      - sigma(stretch) was 1.1 to 1.3% against the 0.67% that the mirror budget allows.
      - serious
@@ -163,7 +163,8 @@ signoff/pending.
      - Each steering gate has an NMOS pull-down and an NMOS pull-up, so the gates cross near
        0.2 V where the pair turns over, instead of at mid-supply.
      - bench convert (row linearity at every corner), met on the schematic; on the extracted core
-       it misses at ss_cold and ff_hot through the comparator (signoff/pending)
+       met at tt and ss_cold (12.9 and 13.7 ps, with the steering NAND sized for its drawn
+       wiring) and missed at ff_hot (23.4 ps, signoff/pending)
    * - V5
      - Comparator offset sigma 0.714 mV at ss_cold, with slow samples at 2 to 4 mV.
      - serious

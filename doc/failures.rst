@@ -7,9 +7,9 @@ signoff/figslope.toml BENCH --corner tt`` on schematics unless another run is na
 Open misses
 -----------
 
-These limits are still missed and stand in signoff/pending with their best figures, from
-``signoff run signoff/figslope.toml`` with the drawn core extracted into the whole-circuit
-benches.
+These limits are still missed and stand in signoff/pending with their best figures. The convert
+figures come from ``make corners`` and the mismatch figures from ``make mc``, with the drawn core
+extracted into the whole-circuit benches; the others from the run named.
 
 .. list-table::
    :header-rows: 1
@@ -17,24 +17,26 @@ benches.
    * - Row
      - Best figure
      - Attempts recorded
-   * - function, stretch, linearity, intercept at ss_cold (extracted)
-     - 9.325 LSB, 138.1, 255.7 ps, 202.1 ps; all from the 0.1 ns conversion crossing early
-     - five (below, "Comparator on the drawn core")
-   * - linearity at ff_hot, intercept at tt (extracted)
-     - 15.36 ps against 15, 153.7 ps against 150
-     - as above; the comparator's delay on the drawn core is 4 to 13 ns
+   * - intercept at ss_cold (extracted)
+     - 261.2 ps against 150 ps (tt 142.5, ff_hot 65.0)
+     - eight for the comparator (below, "Comparator on the drawn core")
+   * - stretch and linearity at ff_hot (extracted)
+     - 123.15 against at least 123.84, 23.4 ps against 15 ps
+     - three (below, "Couplings of the drawn channels", "Steering drive on the drawn wiring"
+       and "Comparator on the drawn core")
    * - stretch_mismatch and intercept_mismatch (extracted)
-     - tt 128.95 to 134.33 and 84.8 to 194.7 ps; no value for 18 ff_hot samples at 0.1 ns
-     - two for the spread (below, "Spread of the stretch factor over mismatch"), five for the
+     - 125.37 to 135.59 and 117.81 to 128.88 at ss_cold and ff_hot; intercept 94.8 to
+       193.5 ps at tt and 174.9 to 326.1 ps at ss_cold
+     - two for the spread (below, "Spread of the stretch factor over mismatch"), eight for the
        comparator
    * - bias_wake at ff_hot
-     - 50.6 ns against 45 ns
-     - two (below, "Wake of the source gate")
+     - 50.6 ns against 45 ns (``signoff sim signoff/figslope.toml startup``)
+     - three (below, "Wake of the source gate")
    * - sources at the R and C crossings (outside CI)
      - 15.7 mV margin and ratio 15.68 at ss, R low; ratio 16.119 at ff, R high
-     - none yet (below, "Source current over the resistor corner")
+     - four (below, "Source current over the resistor corner")
    * - jitter (stretch row)
-     - 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
+     - 8.0 ps at tt, 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
      - one (below, "Jitter estimate")
 
 Current ratio of the source units
@@ -264,7 +266,11 @@ Wake of the source gate
   ``signoff run signoff/figslope.toml``, against 18 to 25 ns before the source units grew.
 - Cause: the units and the reference diode went from W=6 L=2 to W=6 L=3 for matching, which adds
   half again to the gate capacitance that the diode's excess current must charge at wake.
-- Not fixed yet.
+- Not fixed. The third attempt came with the bias changes under "Source current over the
+  resistor corner" (attempts 3 and 4 there): with the injection device at L = 0.75 um and the
+  triode bias, bias_wake read 26.4, 44.1 and 43.3 ns at tt, ss_cold and ff_hot, and with the
+  wake kick of attempt 4, 37.1, 34.2 and 37.4 ns. Neither bias was kept, so bias_wake stands
+  at 50.6 ns at ff_hot.
 
 Runs on a scratch copy of the startup deck with the wake harness alone (schematics, signoff's
 start-up file) split the time at ff_hot:
@@ -340,14 +346,70 @@ Comparator on the drawn core
 - Fix kept: the timed hold is replaced by an arm latch. crossed stays low after the auto-zero
   until the stages have once shown ramp1 above ramp2, so no kick can read as a crossing. The x1
   inverter's PMOS is 0.25 um long, so the stage output at ff_hot reaches its threshold.
-- Still open: a scratch run of the ramps deck with a 0.1 ns interval still crosses 18 ns early at
-  ss_cold (the stages arm on the kick and then swing back); 0.12 and 0.15 ns do not. The whole
-  run shows the same at 0.1 ns on the convert and mismatch benches at ss_cold.
+- The 0.1 ns conversion at ss_cold still crossed early after this fix (the stages armed on a
+  kick and swung back). The kick came from the channels (next entry), not from the comparator.
 - Tried and not kept: arming only after a timed wait of about 15 ns (the old hold timer resetting
   the arm latch). The 0.1 ns conversion at ss_cold then crossed 14 ns after the ramps met, but
   at ff_hot the stages showed the ramps' order only while the wait still ran, so that
   conversion never crossed. The wait would have to be longer at ss_cold than at ff_hot by more
   than the timer's own spread gives.
+
+Three more attempts at the comparator's delay followed the fix of the channels (next entry). The
+delay is the time from the ramps meeting to crossed, for a 0.1 ns interval on a scratch copy of
+the ramps deck of signoff/core.toml (the extracted core, signoff's start-up file). After the
+fix of the channels it was 11.2, 15.1 and 6.8 ns at tt, ss_cold and ff_hot with the present
+comparator, and 12.0, 15.9 and 9.0 ns once the steering drive was resized (below).
+
+1. Third stage at 12 uA (NMOS W = 4 um) with one auto-zero switch in place of two, and the
+   second stage's cascodes at W = 8 um: 10.5, 14.0 and 7.3 ns. Not kept, as the gain was small.
+2. A PMOS pair comparing out2 with d2a in place of the AC-coupled NMOS stage, so out2 carries no
+   coupling capacitor and nothing with o3's swing couples to it: 7.2, 9.9 and 4.3 ns at 12 uA
+   with the second stage's gain near 5. Its own offset is not stored, and comparator_offset
+   (``signoff sim signoff/figslope.toml comparator``) read 1.0 mV sigma at tt with W = 8 um,
+   and 0.62, 0.47 and 1.34 mV at tt, ss_cold and ff_hot with W = 16 um and a gain near 6.5,
+   against 0.67 mV. Not kept.
+3. The same pair with its reference side stored on a capacitor to d2a and auto-zeroed from o3.
+   o3's swing couples back into the stored node, and with the short pair's output resistance
+   the stage's gain stayed below 5 at ff_hot: o3 fell only to 0.33 V for a 0.1 ns interval and
+   the output never armed. Not kept.
+
+A faster comparator on the drawn core needs more than a stage change: out2 carries 28 to 33 fF
+of wiring against a 62 to 75 kohm load, and s1a and s1b about 50 fF against 23 kohm.
+
+Couplings of the drawn channels
+-------------------------------
+
+- Failed: the 0.1 ns conversion at ss_cold crossed 6.9 ns after start in ``signoff run
+  signoff/figslope.toml`` (function 9.325 LSB, stretch 138.1, linearity 255.7 ps there).
+- Cause, found by probing the extracted ramps deck: the metal4 spines of start_q and stopped_b
+  ran 1.9 um from those of s1a and s1b over 130 um, which put 5.9 and 4.9 fF of latch output on
+  each storage node. The start and stop edges moved s1a and s1b by 130 mV together and 70 mV
+  apart, and the stages armed on that kick and then swung back.
+- Fix: in each channel the comparator's high-impedance nodes take the tracks just above ramp1,
+  VSSA and ramp2, with VDDA and an empty pitch between them and the switching nets, and their
+  spines keep 6 um from the spines of other nets. The extraction has no latch output on s1a or
+  s1b, and the 0.1 ns conversion at ss_cold now crosses 15.1 ns after the ramps meet.
+- Tried and not kept: the same rule for the sources' common-source and stack nodes (s1, s2, n5
+  to n7, source_gate). It removed on1_d's 4 fF on s1, and the bend of the short intervals at
+  ff_hot with it (linearity 6.0 ps there), but linearity read 39.7 ps at ss_cold and 17.4 ps at
+  tt and function 9.69 LSB at ss_cold (``signoff sim signoff/figslope.toml convert``, extracted).
+  With s1 alone apart from the switching nets, on1_d moved next to s2 (5.2 fF), and ss_cold read
+  24.8 ps and 10.16 LSB. Not kept either.
+
+Steering drive on the drawn wiring
+----------------------------------
+
+- Failed: with the channels fixed, the 0.1 ns conversion at ss_cold crossed 5.5 ns earlier than
+  the line through the others (linearity 42.4 ps, ``signoff sim signoff/figslope.toml
+  convert``, extracted).
+- Cause: the I1 steering NAND drives about 30 fF of drawn wiring on on1_b, and stopped_b carries
+  about 40 fF, so at ss_cold a 0.1 ns pulse on gate_ramp1 stays a runt. The ramp deck with the
+  comparator left out of the figure (ramps meeting less 129 dt) read 14.1 ns at 0.1 ns against
+  19.1 to 20.3 ns from 0.15 to 1.5 ns.
+- Fix: the steering NAND and its twin on the stop latch at wn = 8, wp = 12 (were 5 and 8) and the
+  stopped_b inverter and its twin at wn = 3, wp = 6 (were 2 and 4). The same figure then reads
+  16.0 ns at 0.1 ns against 14.0 to 17.0 ns from 0.15 to 1.5 ns, and convert reads linearity
+  12.9, 13.7 and 23.4 ps at tt, ss_cold and ff_hot.
 
 Comparator offset at ff with high R
 -----------------------------------
@@ -366,7 +428,42 @@ Source current over the resistor corner
   bias_wake 58.6 ns at ff with R and C high.
 - Cause: the beta multiplier's current follows the resistor corner, 29 uA at ff with high R and
   46.5 uA at ss with low R, and the locked corners never pair them this way.
-- Not fixed yet, no attempt made. The bias needs a current that does not follow the resistor.
+- Not fixed; four attempts, none kept. The bias of spice/bias.spice is still the beta
+  multiplier on res_high_po.
+
+Scratch copies of the sources bench at each crossing (signoff's start-up file), with a DC current
+added at the diode's drain, give the window that I1 must stay in: below about 39 uA at ss and
+0 C (margin_units_mv 96.5 and current_ratio 15.938 at 37.4 uA, 47.4 mV and 15.798 at 43.4 uA)
+and above about 33 uA at ff and 105 C (current_ratio 16.112 at 32.0 uA), whatever R and C do.
+A scratch deck of the bias alone with its diode, the eight source units and the comparator's
+diode as loads gives I1 within 3% of the sources bench; the attempts were compared on it.
+
+1. The present currents in another mix of the sink reference. Both the threshold resistor's
+   current and the core current grow as R falls (39% and 48% from ss_cold to ss with low R), and
+   the best mix that held ss with low R to 39 uA left ss_cold at 26.7 uA. Not built.
+2. A core with no resistor: a weak-inversion pair degenerated by a triode NMOS whose gate sits on
+   a strong-inversion diode. I1 was 0.84 and 1.36 times its tt value at ss_cold and ff_hot, its
+   spread over 10 mismatch seeds at tt was 14% to 42% sigma (about 14% for the resistor core),
+   and it was still 7% high 180 ns after release. Not kept.
+3. XR and XRT as triode NMOS with their gates on awake, XTS at 1.63 times XT. Every sources and
+   startup row was met at tt, ss_cold, ff_hot, ss_rc_low and ff_rc_high (``signoff sim
+   signoff/figslope.toml`` and ``signoff sim crossings/figslope.toml``, schematics), but I1
+   followed VDDA: 37.8, 47.6 and 56.5 uA at 1.62, 1.8 and 1.98 V at tt in the bias deck,
+   against 39.3, 41.0 and 42.0 uA with the resistors. At ff, 1.98 V and 0 C it reached 73.2 uA
+   and current_ratio read 15.835 (at least 15.888). Not kept, for the supply slope and the new
+   miss.
+4. As 3, with the triode gates on two NMOS diodes in series fed by a core current (1.26 to
+   1.47 V over the corners), the sink mix turned round (XTS at 0.5 times XT), and a wake kick on
+   sink_gate from a copy of a source unit. Every sources and startup row was met at the five
+   corners above, and at ff, 1.98 V and 0 C (current_ratio 15.935), with bias_wake 34 to 37 ns.
+   I1 still rose 20% from 1.62 to 1.98 V at tt, because the core's mirror drains follow VDDA
+   and 1.62 V leaves no room to cascode them. Ten mismatch seeds of the bias deck at tt left the
+   kick on at rest in three samples (one settled at I1 = 21.9 uA), and I1's spread grew from
+   13.4% to 20.5% sigma. Not kept.
+
+A current that is flat over R, temperature and supply at once needs a reference of its own (for
+example a bandgap-derived voltage across a ratioed element); none of the four meets
+the supply and mismatch as well as the crossings.
 
 Bench notes
 -----------

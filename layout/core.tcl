@@ -117,7 +117,16 @@ set rows {
 # The lowest tracks of a channel. ramp1 runs next to the devices with VSSA above it, away from the
 # reset and steering tracks: 1.75 fF from ramp_reset to ramp1 stepped ramp1 down 17 mV as the reset
 # opened, where ramp2 with eight times the capacitance saw 1 mV.
-set first_tracks {ramp1 VSSA ramp2 VDDA}
+set first_tracks {ramp1 VSSA ramp2}
+
+# The comparator's high-impedance nodes take the next tracks, with VDDA and an empty pitch between
+# them and the switching nets, and their spines keep quiet_spacing (6 um) from other spines.
+# Latch-output spines 1.9 um from s1a and s1b put 6 fF on each, and the start and stop edges
+# kicked the first stage 70 mV apart.
+set quiet_nets {Xcomparator/s1a Xcomparator/s1b Xcomparator/tail1 Xcomparator/g2a Xcomparator/g2b
+    Xcomparator/c2a Xcomparator/c2b Xcomparator/d2a Xcomparator/out2 Xcomparator/tail2
+    Xcomparator/g3 ibias}
+set quiet_spacing 1200
 
 # Resistors longer than this are drawn as segments in series.
 set segment_um 50
@@ -448,15 +457,21 @@ foreach row $rows {
 
     # channel above the row, one track a net
     set base [expr {$top + 300}]
-    set nets [lmap net $first_tracks { if {$net in [lmap term $row_terms { lindex $term 0 }]} { set net } else continue }]
-    foreach term [lsort -integer -index 1 $row_terms] {
-        set net [lindex $term 0]
+    set row_nets [lmap term [lsort -integer -index 1 $row_terms] { lindex $term 0 }]
+    set nets [lmap net $first_tracks { if {$net in $row_nets} { set net } else continue }]
+    foreach net $row_nets {
+        if {$net in $quiet_nets && $net ni $nets} { lappend nets $net }
+    }
+    lappend nets VDDA ""
+    foreach net $row_nets {
         if {$net ni $nets} { lappend nets $net }
     }
     set tracks [dict create]
     set i 0
     foreach net $nets {
-        dict set tracks $net [expr {$base + 50 + $i * $track_pitch}]
+        if {$net ne "" && ($net ne "VDDA" || $net in $row_nets)} {
+            dict set tracks $net [expr {$base + 50 + $i * $track_pitch}]
+        }
         incr i
     }
     lappend channels [list $tracks $row_terms $row_y $top $blocked]
@@ -541,8 +556,11 @@ dict for {net ys} $rows_of {
         }
     }
     foreach spine $spine_list {
-        lassign $spine x sy1 sy2
-        if {$sy2 > $y1 - 200 && $sy1 < $y2 + 200} { lappend keep [list $x $x] }
+        lassign $spine x sy1 sy2 other
+        if {$sy2 > $y1 - 200 && $sy1 < $y2 + 200} {
+            set wide [expr {($net in $quiet_nets) != ($other in $quiet_nets) ? $quiet_spacing : 0}]
+            lappend keep [list [expr {$x - $wide}] [expr {$x + $wide}]]
+        }
     }
     set found ""
     for {set step 0} {$step < 4000} {incr step} {
@@ -555,7 +573,7 @@ dict for {net ys} $rows_of {
     }
     if {$found eq ""} { error "no room for the spine of $net" }
     dict set spines $net $found
-    lappend spine_list [list $found $y1 $y2]
+    lappend spine_list [list $found $y1 $y2 $net]
     paint_box metal4 [expr {$found - 30}] [expr {$y1 - 50}] [expr {$found + 30}] [expr {$y2 + 50}]
 }
 

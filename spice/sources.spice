@@ -59,8 +59,8 @@ Xawake sleep_held awake VDDA VSSA sources_inv
 Xstart_latch start clear awake start_q VDDA VSSA sources_latch
 Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
 
-Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4
-Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
+Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=3 wp=6 $ about 40 fF of drawn wiring to the steering NAND
+Xstarted_b start_q started_b VDDA VSSA sources_inv wn=3 wp=6 $ load twin of stopped_b
 
 * OUTPUT COPIES
 * The logic and the I2 steering hang on buffered copies, so the latch nodes carry the timed loads only.
@@ -74,7 +74,7 @@ Xstopped_out stopped_out_b stopped VDDA VSSA sources_inv wn=0.84 wp=1.68
 * In sleep the switches open and the ramps float up to VDDA, so no off steering device sees a drain-source voltage.
 Xreset start_q sleep_held ramp_reset VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ nine reset gates, the auto-zero and about 80 fF of drawn wiring; opens ahead of I1
 Xreset_twin stop_q sleep_held reset_twin VDDA VSSA sources_nor2 wn=3.78 wp=7.56 $ load twin on the stop latch
-Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=5 wp=8 $ load twin of on1_b on the stop latch
+Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=8 wp=12 $ load twin of on1_b on the stop latch
 
 * I1 STEERING
 * The ramp device conducts between the start and stop latch edges and the dump device at every
@@ -84,7 +84,7 @@ Xon1_twin stop_q VDDA on1_twin VDDA VSSA sources_nand2 wn=5 wp=8 $ load twin of 
 * of the swing. The gates therefore cross near 0.2 V, where the pair turns over, and s1 stays
 * put. Full-swing inverters crossed at mid-supply and left both devices off for 30 to 50 ps at
 * each edge at ss_cold.
-Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=5 wp=8 $ its edges must settle inside 0.1 ns
+Xon1_b start_q stopped_b on1_b VDDA VSSA sources_nand2 wn=8 wp=12 $ its edges must settle inside 0.1 ns with about 30 fF of drawn wiring
 XTN on1_b VDDA on1_d VSSA sky130_fd_pr__nfet_01v8 W=3.36 L=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3 $ always on
 XTP on1_b VSSA on1_d VDDA sky130_fd_pr__pfet_01v8 W=6.72 L=0.18 ad=1.95 as=1.95 pd=14.02 ps=14.02
 Xon1 on1_b on1 VDDA VSSA sources_inv wn=3.36 wp=6.72
