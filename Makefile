@@ -4,8 +4,10 @@ SIGNOFF ?= signoff
 CONFIG := signoff/figslope.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim typ corners mc test draw layout model dnl datasheet clean
+.PHONY: all cosim typ corners mc test draw layout flow-bench model dnl datasheet clean
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_SOURCES := layout/core.tcl spice/core.spice spice/sources.spice spice/caparray.spice spice/resetsw.spice spice/comparator.spice
 
@@ -43,6 +45,12 @@ layout: draw
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 core_layout.png: build/layout/core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/core.gds $@
+
+# LOGIC FLOW
+# flow/run.sh takes figslope_ctrl through OpenROAD-flow-scripts in build/flow and prints the
+# figures of bench flow.
+flow-bench:
+	@flow/run.sh
 
 # CI
 # Every configuration is run whole; OPEN passes, because all that fails is in signoff/pending.

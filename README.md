@@ -61,7 +61,9 @@ and jitter figures from `signoff sim signoff/figslope.toml BENCH` of the same de
 only). `make corners` first stopped after convert, as a missed row ended the target before the
 wake bench; the target now runs both, and the wake bench was then run by the same command. The
 comparator figures are from the last whole `signoff run signoff/figslope.toml`, as the
-comparator has not changed since. The limits are the specification's; rows marked "missed"
+comparator has not changed since. The logic's figures come from `signoff sim
+signoff/figslope.toml logic` and `flow`, the latter on the routed logic (below, "Logic
+layout"). The limits are the specification's; rows marked "missed"
 stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with
 high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
@@ -89,6 +91,9 @@ high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 | 1 + slope ratio of the ramps, extracted core alone (signoff/core.toml) | 123.84 to 134.16 | 127.07 | 126.69 | 128.05 | ramps |
 | Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
+| Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.206 ns | | | flow |
+| Routing and antenna violations of the routed logic | 0 | 0 | | | flow |
+| Logic power, tt Liberty | stretch | 757 uW | | | flow |
 
 On the drawn core every conversion from 0.1 to 1.5 ns crosses after the ramps meet, and the code
 error is within 9 LSB at every corner. Three things still miss:
@@ -148,6 +153,41 @@ extraction, and the planted layout fault (one C2 unit's strap left out, which LV
 signoff/figslope.toml the core's layout key puts the same extraction into every bench that
 instantiates core; each run's cells.spice holds it.
 
+## Logic layout
+
+figslope_ctrl is taken from RTL to a routed block by the stock OpenROAD-flow-scripts on
+sky130hd: flow/config.mk and flow/figslope_ctrl.sdc, with clk at 4 ns. `make flow-bench` runs
+the flow in build/flow and then flow/report.tcl on the routed block, once for each Liberty
+corner in its own openroad session, with the flow's OpenRCX extraction (nominal RC) and the SDC's
+5% early and late derates.
+
+- The slow corner is ss at -40 C and 1.60 V. The kit has no ss library at 0 C, and at 1.6 V the
+  cells are slower cold than hot, so -40 C bounds the macro's coldest point. The fast corner is
+  ff at -40 C and 1.95 V, the kit's highest supply.
+- started, stopped and crossed only enter two-register synchronisers, so their wires are bounded
+  to 2 ns and have no hold check. sleep and rst_n drive asynchronous sets and clears. Their
+  release needs no recovery margin, because the registers they hold load their held values
+  until sleep_meta falls. They are bounded to one period to keep the set of clear and
+  sleep_flag fast.
+- Timing is repaired at both corners once the clock tree is built. The kit's adder cells and
+  the ORs with three or four PMOS in series are not used. With both, the worst path at the slow
+  corner was 0.62 ns short, and 0.40 ns with the adder cells alone left out.
+- Power is taken at tt with every input toggling on one clock in ten, propagated through the
+  logic by OpenSTA.
+
+The routed block, from `signoff sim signoff/figslope.toml flow` (90 s with NUM_CORES = 2, of which
+the flow takes 86 s):
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow and fast | 0.255 ns, 1.807 ns |
+| Hold slack, slow and fast | 0.688 ns, 0.206 ns |
+| Routing (detailed-route DRC) and antenna violations | 0, 0 |
+| Cells, without tap and fill cells | 186 |
+| Cell area, taps included | 2113 um2 |
+| Die | 66.4 by 66.4 um |
+| Power at tt | 757 uW |
+
 ## Use
 
 Two commands do all the set-up on a fresh machine with the tools below installed:
@@ -159,6 +199,7 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   pending list. In a fresh clone on 8 cores the last run took 47 minutes (2805 s, `.ci/run` of
   commit 81d7226), most of it in the mismatch samples and the wake bench.
 
+`make flow-bench` takes the logic through OpenROAD-flow-scripts and times it (bench flow).
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
 bench over its samples. `make layout` draws and checks the core. `make model`, `make dnl` and
 `make datasheet` are not built yet and fail with a message.
@@ -169,7 +210,8 @@ crossings/figslope.toml) and the sleep and convert benches with VDDA and VPWR 50
 
 The project needs `signoff` (the sign-off command, installed with its own tests), ngspice 45 with
 d_cosim, Verilator, Icarus Verilog, Magic with the sky130A set-up, Python 3 with numpy, scipy and pytest, and the sky130A kit
-under $PDK_ROOT. Only a last line of SIGNOFF PASS is signed off. While anything stands in
+under $PDK_ROOT. The logic flow needs OpenROAD, Yosys with read_slang and OpenROAD-flow-scripts
+under $FLOW_HOME. Only a last line of SIGNOFF PASS is signed off. While anything stands in
 signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 
 ## Layout of the project
@@ -180,6 +222,7 @@ signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 | rtl/ | figslope_ctrl.sv and its cosimulation wrapper |
 | bench/ | ngspice decks, one a bench, and core_schematic.spice for the block benches |
 | layout/ | core.tcl (Magic drawing of the core) and plot.py (core_layout.png) |
+| flow/ | OpenROAD-flow-scripts set-up of the logic (config.mk, SDC, post-CTS repair), run.sh and report.tcl of bench flow |
 | crossings/ | a configuration that adds the passives-against-transistors corners, for runs outside CI |
 | figslope/ | measurement code: raw files, crossing times, best-fit line, jitter estimate |
 | tests/ | pytest of the measurement code, logic benches, test inputs in tests/cases |
