@@ -53,9 +53,19 @@ if {$markers eq "NULL"} {
 }
 set drc_violations [$markers getMarkerCount]
 set antenna_violations [check_antennas -report_file $::env(REPORTS_DIR)/figslope_antennas.rpt]
+
+# The DRC check does not see a net that was never routed, so those are counted apart.
+set unrouted_nets 0
+foreach net [[ord::get_db_block] getNets] {
+  set terminals [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+  if {![$net isSpecial] && $terminals > 1 && [$net getWire] eq "NULL"} {
+    incr unrouted_nets
+  }
+}
 figure drc_violations $drc_violations
 figure antenna_violations $antenna_violations
-figure route_violations [expr {$drc_violations + $antenna_violations}]
+figure unrouted_nets $unrouted_nets
+figure route_violations [expr {$drc_violations + $antenna_violations + $unrouted_nets}]
 
 # SIZE
 # Cells are the logic and its buffers, without tap and fill cells. The area counts taps too.

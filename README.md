@@ -175,14 +175,14 @@ corner in its own openroad session, with the flow's OpenRCX extraction (nominal 
 - Power is taken at tt with every input toggling on one clock in ten, propagated through the
   logic by OpenSTA.
 
-The routed block, from `signoff sim signoff/figslope.toml flow` (90 s with NUM_CORES = 2, of which
-the flow takes 86 s):
+The routed block, from `signoff sim signoff/figslope.toml flow` (107 s with NUM_CORES = 2 on a
+loaded machine, of which the flow takes 102 s):
 
 | Figure | Value |
 |---|---|
 | Setup slack, slow and fast | 0.255 ns, 1.807 ns |
 | Hold slack, slow and fast | 0.688 ns, 0.206 ns |
-| Routing (detailed-route DRC) and antenna violations | 0, 0 |
+| Detailed-route DRC, antenna violations, unrouted nets | 0, 0, 0 |
 | Cells, without tap and fill cells | 186 |
 | Cell area, taps included | 2113 um2 |
 | Die | 66.4 by 66.4 um |
