@@ -60,8 +60,14 @@ test: cosim draw
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # NOT BUILT YET
-model dnl datasheet:
+model dnl:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+# DATASHEET
+# doc/datasheet.rst and its plots are written from the last whole run (build/signoff/figslope/spec)
+# and from the records of make dnl.
+datasheet: core_layout.png
+	$(PYTHON) -m figslope.datasheet
 
 clean:
 	rm -rf build

@@ -1,0 +1,350 @@
+"""Datasheet of the macro, written from the figures of a whole sign-off run and the model's record."""
+
+import argparse
+import csv
+import glob
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+from figslope.measure import STRETCH, fit_line
+from figslope.raw import RawFileError, read_raw
+
+
+class DatasheetError(ValueError):
+    """A run, a figure or a record that the datasheet needs is missing or garbled."""
+
+
+# SOURCES OF THE FIGURES
+# Benches that instantiate the core simulate its extraction; the block benches use the schematics.
+EXTRACTED = {"convert", "mismatch", "wake", "sleep"}
+SCHEMATIC = {"sources", "comparator", "startup", "jitter", "logic_cosim"}
+SOURCE_NAMES = {"model": "model", "flow": "routed logic", "logic": "RTL"}
+
+PORTS = [
+    ("VDDA, VSSA", "supply", "analog supply, 1.62 to 1.98 V"),
+    ("VPWR, VGND", "supply", "logic supply, the same supply as VDDA at separate pins"),
+    ("start, stop", "in", "rising edges bound dT, caught by edge latches"),
+    ("clk", "in", "250 MHz counting clock, running through sleep and wake"),
+    ("rst_n", "in", "asynchronous reset of the logic, active low"),
+    ("sleep", "in", "high is power-down"),
+    ("code[7:0]", "out", "count from start to crossing"),
+    ("valid", "out", "one-cycle strobe with each code"),
+    ("over", "out", "no crossing within 96 counts of start, code 255"),
+    ("ready", "out", "converter armed"),
+]
+
+CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+
+
+# RUN FILES
+def read_rows(paths):
+    rows, corners = [], []
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        rows.extend(config.get("spec", []))
+        corners.extend(config.get("corner", []))
+    if not rows or not corners:
+        raise DatasheetError("no rows or no corners in " + ", ".join(paths))
+    return rows, corners
+
+
+def read_values(path):
+    values = {}
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = {"row", "where", "value", "unit"} - set(reader.fieldnames or [])
+            if missing:
+                raise DatasheetError(f"{path}: no column {', '.join(sorted(missing))}")
+            for line in reader:
+                try:
+                    value = float(line["value"])
+                except ValueError:
+                    raise DatasheetError(f"{path}: value '{line['value']}' of {line['row']} is not a number") from None
+                values.setdefault(line["row"], []).append((line["where"], value))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if not values:
+        raise DatasheetError(f"{path}: no figures")
+    return values
+
+
+def conversion_records(runs, corners):
+    """Interval and crossing time of each convert conversion, from the run logs, by corner."""
+    pattern = re.compile(r"conversion dt=\s*([-\d.]+)ps code=\s*(\d+) ideal=\s*[-\d.]+ crossing=\s*([-\d.]+)ns")
+    records = {}
+    for corner in corners:
+        path = os.path.join(runs, "convert", corner, "post.log")
+        try:
+            with open(path) as handle:
+                found = [pattern.search(line) for line in handle]
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error.strerror}") from None
+        found = [match for match in found if match]
+        if len(found) < 2:
+            raise DatasheetError(f"{path}: fewer than two conversions")
+        records[corner] = np.array([[float(m.group(1)) * 1e-12, int(m.group(2)), float(m.group(3)) * 1e-9]
+                                    for m in found])
+    return records
+
+
+def dnl_records(folder, corners):
+    records = {}
+    for corner in corners:
+        path = os.path.join(folder, f"dnl_{corner}.csv")
+        try:
+            table = np.genfromtxt(path, delimiter=",", names=True)
+        except (OSError, ValueError) as error:
+            raise DatasheetError(f"{path}: {error}") from None
+        if table.size < 2 or not {"code", "dnl_lsb"} <= set(table.dtype.names or ()):
+            raise DatasheetError(f"{path}: needs columns code and dnl_lsb")
+        records[corner] = table
+    return records
+
+
+# ROWS
+def limit_text(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"min {row['min']:g}")
+    if "max" in row:
+        parts.append(f"max {row['max']:g}")
+    text = ", ".join(parts) if parts else "printed"
+    return f"{text} {unit}".strip()
+
+
+def worst(row, figures):
+    """The figure nearest its limit or furthest past it; for a printed row the largest."""
+    def margin(value):
+        gaps = []
+        if "min" in row:
+            gaps.append(value - row["min"])
+        if "max" in row:
+            gaps.append(row["max"] - value)
+        return min(gaps) if gaps else -abs(value)
+    return min(figures, key=lambda entry: margin(entry[1]))
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in EXTRACTED:
+        return "extracted core"
+    if bench in SCHEMATIC:
+        return "schematic"
+    return SOURCE_NAMES.get(bench, bench)
+
+
+def status(row, value):
+    if "min" in row and value < row["min"] or "max" in row and value > row["max"]:
+        return "missed"
+    return "printed" if row.get("stretch") else "met"
+
+
+def row_table(rows, values):
+    lines = []
+    for row in rows:
+        figures = values.get(row["name"])
+        if not figures:
+            lines.append((row["name"], row.get("about", ""), limit_text(row), "not run", "", source(row), "open"))
+            continue
+        where, value = worst(row, figures)
+        lines.append((row["name"], row.get("about", ""), limit_text(row), f"{value:.4g}", where, source(row),
+                      status(row, value)))
+    return lines
+
+
+# PLOTS
+def plot_transfer(records, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (transfer, deviation) = plt.subplots(2, 1, figsize=(5.5, 6), sharex=True)
+    for corner, record in records.items():
+        interval, crossing = record[:, 0], record[:, 2]
+        slope, offset, residual = fit_line(interval, crossing)
+        colour = CORNER_COLOURS.get(corner)
+        transfer.plot(interval * 1e12, crossing * 1e9, "o-", color=colour, label=f"{corner} ({slope:.1f})")
+        deviation.plot(interval * 1e12, residual / STRETCH * 1e12, "o-", color=colour, label=corner)
+    transfer.set_ylabel("crossing after start (ns)")
+    transfer.legend(title="corner (stretch)")
+    transfer.grid(alpha=0.3)
+    deviation.axhspan(-15, 15, color="0.9")
+    deviation.set_xlabel("dT (ps)")
+    deviation.set_ylabel("deviation, input-referred (ps)")
+    deviation.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "transfer.png"), dpi=90)
+    plt.close(figure)
+
+
+def plot_dnl(records, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3))
+    for corner, table in records.items():
+        axes.step(table["code"], table["dnl_lsb"], where="mid", color=CORNER_COLOURS.get(corner), label=corner)
+    axes.set_xlabel("code")
+    axes.set_ylabel("DNL (LSB)")
+    axes.legend()
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "dnl.png"), dpi=90)
+    plt.close(figure)
+
+
+def plot_wake(path, folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    try:
+        waves = read_raw(path)
+    except RawFileError as error:
+        raise DatasheetError(str(error)) from None
+    for name in ("time", "sleep", "start", "stop", "crossed", "valid"):
+        if name not in waves:
+            raise DatasheetError(f"{path}: no vector '{name}'")
+    time = waves["time"]
+    window = (time > 480e-9) & (time < 1000e-9)
+    figure, axes = plt.subplots(figsize=(5.5, 3))
+    for offset, name in enumerate(("sleep", "start", "stop", "crossed", "valid")):
+        axes.plot(time[window] * 1e9, waves[name][window] / 2 + 2.5 * (4 - offset), label=name)
+    axes.set_yticks([2.5 * (4 - index) for index in range(5)], ["sleep", "start", "stop", "crossed", "valid"])
+    axes.set_xlabel("time (ns)")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(folder, "wake.png"), dpi=90)
+    plt.close(figure)
+
+
+# DOCUMENT
+def rst_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    def text(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, text(header), rule, *[text(line) for line in lines], rule])
+
+
+def document(rows, corners, values, run, dnl_run, records):
+    conditions = [(c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
+                   c.get("cap", "typical")) for c in corners]
+    transfer = [(corner, f"{fit_line(r[:, 0], r[:, 2])[0]:.2f}",
+                 f"{fit_line(r[:, 0], r[:, 2])[1] / STRETCH * 1e12:.1f}") for corner, r in records.items()]
+    parts = [
+        "figslope datasheet",
+        "==================",
+        "",
+        "This file is written by ``make datasheet`` (figslope/datasheet.py). Do not edit it.",
+        f"The figures come from ``{run}`` and the code density from ``{dnl_run}``.",
+        "",
+        "figslope is a SKY130 hard macro for clock-skew and droop monitors. It is a dual-slope",
+        "time-stretching TDC: I1 charges C1 from start to stop, then I1/16 charges C2 = 8 C1 until an",
+        "auto-zeroed comparator sees the two ramps meet, 129 dT after start. A counter on the 250 MHz",
+        "clock resolves that time, so a 0.1 to 1.5 ns interval reads as a count with a 31 ps step.",
+        "The macro sleeps between bursts and gives its first code within 300 ns of waking.",
+        "",
+        "Ports",
+        "-----",
+        "",
+        rst_table(("Port", "Direction", "Description"), PORTS),
+        "",
+        "Operating conditions",
+        "--------------------",
+        "",
+        "Every row is judged at these corners unless the table says otherwise.",
+        "",
+        rst_table(("Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors", "Capacitors"), conditions),
+        "",
+        "Figures",
+        "-------",
+        "",
+        "The worst figure over the corners (or over the mismatch statistic) is given with its corner.",
+        "Extracted core means the drawn core with its wiring capacitance and the bias as a schematic.",
+        "Printed rows gate nothing.",
+        "",
+        rst_table(("Row", "What", "Limit", "Worst", "Corner", "Source", "Status"), row_table(rows, values)),
+        "",
+        "Transfer curve",
+        "--------------",
+        "",
+        "Crossing time against dT at each corner and its deviation from the best-fit line, from the",
+        "convert runs (extracted core). The grey band is the 15 ps linearity limit.",
+        "",
+        rst_table(("Corner", "Stretch", "Intercept (ps)"), transfer),
+        "",
+        ".. image:: datasheet/transfer.png",
+        "",
+        "Code density",
+        "------------",
+        "",
+        "DNL of the model over a long random record of intervals, uniform over 0.1 to 1.5 ns.",
+        "",
+        ".. image:: datasheet/dnl.png",
+        "",
+        "Wake-up conversion",
+        "------------------",
+        "",
+        "The wake run at tt (extracted core): sleep falls, a 1.5 ns interval starts 60 ns later, and",
+        "its code is strobed by valid.",
+        "",
+        ".. image:: datasheet/wake.png",
+        "",
+        "Core layout",
+        "-----------",
+        "",
+        "Sources, capacitor array, comparator and reset switches drawn as one cell (layout/core.tcl).",
+        "",
+        ".. image:: ../core_layout.png",
+        "",
+    ]
+    return "\n".join(parts)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m figslope.datasheet")
+    parser.add_argument("--runs", default="build/signoff/figslope/spec",
+                        help="folder with values.csv and the bench runs, BENCH/CORNER/")
+    parser.add_argument("--dnl", default="build/model", help="folder with dnl_CORNER.csv")
+    parser.add_argument("--run", default="signoff run signoff/figslope.toml")
+    parser.add_argument("--dnl-run", default="make dnl")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv)
+
+    try:
+        rows, corners = read_rows(["signoff/figslope.limits.toml", "signoff/figslope.toml"])
+        names = [corner["name"] for corner in corners]
+        values = read_values(os.path.join(args.runs, "values.csv"))
+        records = conversion_records(args.runs, names)
+        dnl = dnl_records(args.dnl, names)
+        wake = glob.glob(os.path.join(args.runs, "wake", "tt", "*.raw"))
+        if len(wake) != 1:
+            raise DatasheetError(f"{args.runs}/wake/tt: {len(wake)} raw files, expected one")
+        plots = os.path.join(args.out, "datasheet")
+        os.makedirs(plots, exist_ok=True)
+        plot_transfer(records, plots)
+        plot_dnl(dnl, plots)
+        plot_wake(wake[0], plots)
+        text = document(rows, corners, values, args.run, args.dnl_run, records)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    with open(os.path.join(args.out, "datasheet.rst"), "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -55,11 +55,10 @@ so the first conversion needs no calibration.
 The whole-circuit benches (convert, mismatch, wake, sleep) simulate the drawn core, extracted
 with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The block
 benches (sources, comparator, startup, jitter) simulate the schematics through
-bench/core_schematic.spice, because they probe devices inside the core. The convert figures come
-from `make corners`, the mismatch figures from `make mc`, and the wake, sleep, sources, startup
-and jitter figures from `signoff sim signoff/figslope.toml BENCH` of the same design (jitter at tt
-only). `make corners` first stopped after convert, as a missed row ended the target before the
-wake bench; the target now runs both, and the wake bench was then run by the same command. The
+bench/core_schematic.spice, because they probe devices inside the core. The convert and wake
+figures come from `make corners`, the mismatch figures from `make mc`, and the sleep, sources,
+startup and jitter figures from `signoff sim signoff/figslope.toml BENCH` of the same design
+(jitter at tt only). The
 comparator figures are from the last whole `signoff run signoff/figslope.toml`, as the
 comparator has not changed since. The logic's figures come from `signoff sim
 signoff/figslope.toml logic` and `flow`, the latter on the routed logic (below, "Logic
@@ -75,8 +74,8 @@ high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 | Deviation from the best-fit line, input-referred | 15 ps | 12.92 ps | 13.73 ps | 23.36 ps (missed) | convert |
 | Intercept, input-referred | +-150 ps | 142.5 ps | 261.2 ps (missed) | 65.0 ps | convert |
 | Intercept, mean +-3 sigma of 30 samples | +-150 ps | 94.8 to 193.5 ps (missed) | 174.9 to 326.1 ps (missed) | 35.6 to 124.0 ps | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | WAKE_TT_SHIFT | WAKE_SS_SHIFT | WAKE_FF_SHIFT | wake |
-| First valid code after release | 300 ns | WAKE_TT_FIRST | WAKE_SS_FIRST | WAKE_FF_FIRST | wake |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.45 | 0.16 | 0.65 | wake |
+| First valid code after release | 300 ns | 279.5 | 295.6 | 267.5 | wake |
 | Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.019 uA | 0.033 uA | 0.122 uA | sleep |
 | Analog supply current at 4 MS/s | 200 uA at tt | 191.0 uA | 154.8 uA | 240.4 uA (not judged) | convert |
 | Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.4 ns | 51.5 ns | startup |
