@@ -51,8 +51,21 @@ test: cosim draw
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
+# MODEL
+# The model bench fits the Python model at each corner and leaves its parameter file in the run
+# folder, which make dnl reads.
+MODEL_RUNS := build/signoff/figslope.sim.model/spec/model
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_JOBS ?= 2
+
+model: draw
+	$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_JOBS)
+
+dnl:
+	$(PYTHON) -m figslope.model dnl $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/model.json)
+
 # NOT BUILT YET
-model dnl datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:
