@@ -26,6 +26,7 @@ FRAMES = (("read", 0.1e-9), ("read", 0.2e-9), ("read", 0.35e-9), ("read", 0.6e-9
           ("read", 0.9e-9), ("slow", 0.15e-9), ("fast", 0.15e-9), ("long", 1.3e-9))
 READ = 3e-9             # ramp1's held level is read this long after stop
 RAMP2_FROM = 6e-9       # ramp2 is fitted from here, clear of the stop edge's pedestal
+WORST_RESIDUAL = {"ramp1": 5e-3, "ramp2": 2e-3}   # volts; a fit that misses by more fails
 
 
 class BenchError(RuntimeError):
@@ -206,7 +207,10 @@ def fit(function, x, y, guesses, bounds, what):
     if best is None:
         raise BenchError(f"{what} fit failed from every starting point")
     values = best[1]
-    return values, np.max(np.abs(function(x, *values) - y))
+    residual = np.max(np.abs(function(x, *values) - y))
+    if residual > WORST_RESIDUAL[what]:
+        raise BenchError(f"{what} fit misses a point by {residual * 1e3:.2f} mV")
+    return values, residual
 
 
 def fit_ramps(waves, c1, c2):
@@ -247,6 +251,8 @@ def fit_ramps(waves, c1, c2):
                  f"worst residual {residual2 * 1e6:.1f} uV")
 
     hold = (time > long_stop + 10e-9) & (time < long_meet - 5e-9)
+    if np.count_nonzero(hold) < 10:
+        raise BenchError("too few points of the held ramp1 in the long frame")
     hold_rise = np.polyfit(time[hold], ramp1[hold], 1)[0]
 
     # COMPARATOR

@@ -56,10 +56,12 @@ The whole-circuit benches (convert, mismatch, wake, sleep) simulate the drawn co
 with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The block
 benches (sources, comparator, startup, jitter) simulate the schematics through
 bench/core_schematic.spice, because they probe devices inside the core. The convert figures come
-from `make corners`, the mismatch figures from `make mc`, and the wake, sleep, sources, startup
-and jitter figures from `signoff sim signoff/figslope.toml BENCH` of the same design (jitter at tt
-only). `make corners` first stopped after convert, as a missed row ended the target before the
-wake bench; the target now runs both, and the wake bench was then run by the same command. The
+from `make corners`, the mismatch figures from `make mc`, the model figures from `make model`
+and `make dnl` (doc/model.rst), and the wake, sleep, sources, startup and jitter figures from
+`signoff sim signoff/figslope.toml BENCH` of the same design (jitter at tt only). The model
+bench fits its parameters on the extracted core and takes its noise from the jitter deck on the
+schematics. `make corners` first stopped after convert, as a missed row ended the target before
+the wake bench; the target now runs both, and the wake bench was then run by the same command. The
 comparator figures are from the last whole `signoff run signoff/figslope.toml`, as the
 comparator has not changed since. The limits are the specification's; rows marked "missed"
 stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with
@@ -87,7 +89,9 @@ high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 | Source units' saturation margin at the ramps' top | 50 mV | 305 mV | 93 mV | 614 mV | sources |
 | Steering cascode margins, I1 and I2 | 50 mV | 519, 498 mV | 666, 638 mV | 314, 302 mV | sources |
 | 1 + slope ratio of the ramps, extracted core alone (signoff/core.toml) | 123.84 to 134.16 | 127.07 | 126.69 | 128.05 | ramps |
-| Model against transistors, DNL | 1 %, stretch | not built | not built | not built | model |
+| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.04% | 1.16% (missed) | 0.39% | model |
+| Model's stretch factor, best fit | 123.84 to 134.16 | 128.04 | 128.44 | 125.86 | model |
+| Model's code-density DNL, INL over 10^6 conversions | stretch | 0.18, 0.40 LSB | 0.14, 0.16 LSB | 0.23, 0.87 LSB | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 
 On the drawn core every conversion from 0.1 to 1.5 ns crosses after the ramps meet, and the code
@@ -160,8 +164,10 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   commit 81d7226), most of it in the mismatch samples and the wake bench.
 
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
-bench over its samples. `make layout` draws and checks the core. `make model`, `make dnl` and
-`make datasheet` are not built yet and fail with a message.
+bench over its samples. `make layout` draws and checks the core. `make model` fits the
+Python model at every corner and checks it against a transistor conversion pair, and `make dnl`
+then prints the model's code-density DNL and INL from the parameter files of those runs
+(doc/model.rst). `make datasheet` is not built yet and fails with a message.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
 105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
@@ -181,7 +187,7 @@ signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 | bench/ | ngspice decks, one a bench, and core_schematic.spice for the block benches |
 | layout/ | core.tcl (Magic drawing of the core) and plot.py (core_layout.png) |
 | crossings/ | a configuration that adds the passives-against-transistors corners, for runs outside CI |
-| figslope/ | measurement code: raw files, crossing times, best-fit line, jitter estimate |
+| figslope/ | measurement code (raw files, crossing times, best-fit line, jitter estimate), the converter's model and its bench |
 | tests/ | pytest of the measurement code, logic benches, test inputs in tests/cases |
 | signoff/ | figslope.limits.toml (locked copy), figslope.toml, core.toml (the drawn core), pending |
-| doc/ | design review table, design failures, crossings |
+| doc/ | design review table, design failures, crossings, model |
