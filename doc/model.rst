@@ -121,10 +121,10 @@ From ``make model`` (extracted core, one ngspice thread a corner):
      - 8.0
      - 6.7
      - 10.9
-   * - Bench time (s)
-     - 210
-     - 205
-     - 169
+   * - Bench time (s), two corners at once
+     - 179
+     - 185
+     - 167
 
 The held ramp1 rises through the whole second slope, so ramp2 gains on it more slowly than its
 own slope. That adds about 5% to the stretch factor (at tt, 1 + S1/S2 is 122.10, and 127.91 with
