@@ -64,7 +64,7 @@ test: cosim draw
 # folder, which make dnl reads.
 MODEL_RUNS := build/signoff/figslope.sim.model/spec/model
 MODEL_CORNERS := tt ss_cold ff_hot
-MODEL_JOBS ?= 2
+MODEL_JOBS ?= 3
 
 model: draw
 	$(SIGNOFF) sim $(CONFIG) model -j $(MODEL_JOBS)

@@ -42,12 +42,17 @@ Clv valid 0 5f
 Clo over 0 5f
 Clr ready 0 5f
 
+* SIMULATION
+* The largest step is 50 ps. Against 10 ps it moved the crossings by 0.14 ns at most and
+* code_shift_lsb by 0.012 at the three corners, with the clock's edges bounding the steps.
 .control
 save v(start) v(stop) v(sleep) v(xdut.crossed) v(valid) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(code7)
-tran 10p 4.1u
++ v(code4) v(code5) v(code6) v(code7) v(xdut.xanalog.xcore.ramp1) v(xdut.xanalog.xcore.ramp2)
+tran 50p 4.1u
 let crossed = v(xdut.crossed)
+let ramp1 = v(xdut.xanalog.xcore.ramp1)
+let ramp2 = v(xdut.xanalog.xcore.ramp2)
 write wake.raw v(start) v(stop) v(sleep) crossed v(valid) v(code0) v(code1) v(code2) v(code3)
-+ v(code4) v(code5) v(code6) v(code7)
++ v(code4) v(code5) v(code6) v(code7) ramp1 ramp2
 .endc
 .end

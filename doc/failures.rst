@@ -471,5 +471,13 @@ Bench notes
 - A largest time step above 10 ps moved the crossings: on the mismatch deck at tt, 25 ps moved the
   0.1 ns crossing by 0.9 ns and the stretch factor from 129.79 to 130.65, 50 ps to 128.16. The
   decks keep 10 ps.
+- The step was tried again on the extracted core, each bench against its 10 ps run
+  (``signoff sim signoff/figslope.toml BENCH --corner C``). On the wake deck 50 ps moved the
+  crossings by at most 0.14 ns and code_shift_lsb by at most 0.012 at the three corners, and
+  first_code_ns by 0.02 ns, so the wake deck now runs at 50 ps, in 4.4 minutes at tt against
+  about 16. On the convert deck 50 ps moved the crossings by 0.07 ns at tt but by up to 0.54 ns at
+  ss_cold, where the deviation went from 13.73 to 15.24 ps. On the mismatch deck at tt 50 ps moved
+  the stretch factor from 127.86 to 128.46, 20 ps stopped with a time step too small at the edge
+  of clear, and 5 ps read 127.85. The convert and mismatch decks keep 10 ps.
 - Scratch decks run without signoff's start-up file (``set ngbehavior=hsa``) drew other mismatch
   samples and read other figures. Scratch runs must use the same start-up file.

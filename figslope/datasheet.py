@@ -10,6 +10,7 @@ import tomllib
 
 import numpy as np
 
+from figslope import model
 from figslope.measure import STRETCH, fit_line
 from figslope.raw import RawFileError, read_raw
 
@@ -96,17 +97,16 @@ def conversion_records(runs, corners):
     return records
 
 
-def dnl_records(folder, corners):
+def dnl_records(runs, corners):
+    """Code density of the model fitted in each corner's model run."""
     records = {}
     for corner in corners:
-        path = os.path.join(folder, f"dnl_{corner}.csv")
+        path = os.path.join(runs, "model", corner, "model.json")
         try:
-            table = np.genfromtxt(path, delimiter=",", names=True)
-        except (OSError, ValueError) as error:
-            raise DatasheetError(f"{path}: {error}") from None
-        if table.size < 2 or not {"code", "dnl_lsb"} <= set(table.dtype.names or ()):
-            raise DatasheetError(f"{path}: needs columns code and dnl_lsb")
-        records[corner] = table
+            density = model.code_density(model.record(model.load(path)))
+        except model.ModelError as error:
+            raise DatasheetError(str(error)) from None
+        records[corner] = density
     return records
 
 
@@ -154,8 +154,7 @@ def row_table(rows, values):
     for row in rows:
         figures = values.get(row["name"])
         if not figures:
-            lines.append((row["name"], row.get("about", ""), limit_text(row), "not run", "", source(row), "open"))
-            continue
+            raise DatasheetError(f"no figure for row {row['name']} in the run's values.csv")
         where, value = worst(row, figures)
         lines.append((row["name"], row.get("about", ""), limit_text(row), f"{value:.4g}", where, source(row),
                       status(row, value)))
@@ -193,8 +192,8 @@ def plot_dnl(records, folder):
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(figsize=(5.5, 3))
-    for corner, table in records.items():
-        axes.step(table["code"], table["dnl_lsb"], where="mid", color=CORNER_COLOURS.get(corner), label=corner)
+    for corner, density in records.items():
+        axes.step(density["codes"], density["dnl"], where="mid", color=CORNER_COLOURS.get(corner), label=corner)
     axes.set_xlabel("code")
     axes.set_ylabel("DNL (LSB)")
     axes.legend()
@@ -213,17 +212,23 @@ def plot_wake(path, folder):
         waves = read_raw(path)
     except RawFileError as error:
         raise DatasheetError(str(error)) from None
-    for name in ("time", "sleep", "start", "stop", "crossed", "valid"):
+    for name in ("time", "sleep", "start", "stop", "crossed", "valid", "ramp1", "ramp2"):
         if name not in waves:
             raise DatasheetError(f"{path}: no vector '{name}'")
     time = waves["time"]
-    window = (time > 480e-9) & (time < 1000e-9)
-    figure, axes = plt.subplots(figsize=(5.5, 3))
-    for offset, name in enumerate(("sleep", "start", "stop", "crossed", "valid")):
-        axes.plot(time[window] * 1e9, waves[name][window] / 2 + 2.5 * (4 - offset), label=name)
-    axes.set_yticks([2.5 * (4 - index) for index in range(5)], ["sleep", "start", "stop", "crossed", "valid"])
-    axes.set_xlabel("time (ns)")
-    axes.grid(alpha=0.3)
+    window = (time > 480e-9) & (time < 860e-9)
+    figure, (ramps, logic) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True, height_ratios=(3, 2))
+    ramps.plot(time[window] * 1e9, waves["ramp1"][window], label="ramp1")
+    ramps.plot(time[window] * 1e9, waves["ramp2"][window], label="ramp2")
+    ramps.set_ylabel("V")
+    ramps.legend()
+    ramps.grid(alpha=0.3)
+    names = ("sleep", "start", "stop", "crossed", "valid")
+    for offset, name in enumerate(names):
+        logic.plot(time[window] * 1e9, waves[name][window] / 2 + 2.5 * (len(names) - 1 - offset))
+    logic.set_yticks([2.5 * (len(names) - 1 - index) for index in range(len(names))], names)
+    logic.set_xlabel("time (ns)")
+    logic.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(folder, "wake.png"), dpi=90)
     plt.close(figure)
@@ -238,7 +243,7 @@ def rst_table(header, lines):
     return "\n".join([rule, text(header), rule, *[text(line) for line in lines], rule])
 
 
-def document(rows, corners, values, run, dnl_run, records):
+def document(rows, corners, values, run, records):
     conditions = [(c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
                    c.get("cap", "typical")) for c in corners]
     transfer = [(corner, f"{fit_line(r[:, 0], r[:, 2])[0]:.2f}",
@@ -248,7 +253,8 @@ def document(rows, corners, values, run, dnl_run, records):
         "==================",
         "",
         "This file is written by ``make datasheet`` (figslope/datasheet.py). Do not edit it.",
-        f"The figures come from ``{run}`` and the code density from ``{dnl_run}``.",
+        f"The figures and plots come from ``{run}``; the code density comes from the model that its",
+        "model bench fitted at each corner.",
         "",
         "figslope is a SKY130 hard macro for clock-skew and droop monitors. It is a dual-slope",
         "time-stretching TDC: I1 charges C1 from start to stop, then I1/16 charges C2 = 8 C1 until an",
@@ -290,7 +296,8 @@ def document(rows, corners, values, run, dnl_run, records):
         "Code density",
         "------------",
         "",
-        "DNL of the model over a long random record of intervals, uniform over 0.1 to 1.5 ns.",
+        f"DNL of the model over {model.RECORD} conversions with dT uniform over 0.1 to 1.5 ns (seed",
+        f"{model.SEED}), with the model's noise, offset and clock phase, as ``make dnl`` computes it.",
         "",
         ".. image:: datasheet/dnl.png",
         "",
@@ -317,9 +324,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m figslope.datasheet")
     parser.add_argument("--runs", default="build/signoff/figslope/spec",
                         help="folder with values.csv and the bench runs, BENCH/CORNER/")
-    parser.add_argument("--dnl", default="build/model", help="folder with dnl_CORNER.csv")
     parser.add_argument("--run", default="signoff run signoff/figslope.toml")
-    parser.add_argument("--dnl-run", default="make dnl")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -328,7 +333,7 @@ def main(argv):
         names = [corner["name"] for corner in corners]
         values = read_values(os.path.join(args.runs, "values.csv"))
         records = conversion_records(args.runs, names)
-        dnl = dnl_records(args.dnl, names)
+        dnl = dnl_records(args.runs, names)
         wake = glob.glob(os.path.join(args.runs, "wake", "tt", "*.raw"))
         if len(wake) != 1:
             raise DatasheetError(f"{args.runs}/wake/tt: {len(wake)} raw files, expected one")
@@ -337,7 +342,7 @@ def main(argv):
         plot_transfer(records, plots)
         plot_dnl(dnl, plots)
         plot_wake(wake[0], plots)
-        text = document(rows, corners, values, args.run, args.dnl_run, records)
+        text = document(rows, corners, values, args.run, records)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
