@@ -465,6 +465,24 @@ A current that is flat over R, temperature and supply at once needs a reference 
 example a bandgap-derived voltage across a ratioed element); none of the four meets
 the supply and mismatch as well as the crossings.
 
+Auto-zero after an overdrive
+----------------------------
+
+- Failed: model_agreement at ss_cold, 1.16% against 1% (``make model``), with the transistor
+  pair of bench/mismatch.sp at 130.57 against 129.05 for the model.
+- Cause: the pair's second conversion started 20 ns after clear rose, while ramp2 of the first
+  had run 16 ns past ramp1 before the reset. The comparator's auto-zero had not recovered, and the
+  1.5 ns conversion decided 17.43 ns after the ramps met against 15.89 ns for the 0.1 ns one. On
+  copies of the model's ramps deck at ss_cold a 1.5 ns frame decided 15.88 ns after the meeting
+  with 33 ns of auto-zero and 18.26 ns after it with 21 ns.
+- Fix: the deck's second start comes 50 ns after clear rises, as at 4 MS/s after a conversion of
+  up to 1.25 ns at ss_cold. The pair then reads 129.44 and the model agrees within 0.30%
+  (0.14% at tt, 0.34% at ff_hot).
+- Still open: the recovery itself. clear is high for 12 ns and ready rises as it falls, so a start
+  less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns (half
+  a count) late at ss_cold. At 4 MS/s that happens after a 1.5 ns conversion there. No bench
+  converts in that order, and the comparator's overdrive recovery has not been worked on.
+
 Bench notes
 -----------
 
