@@ -162,11 +162,21 @@ def row_table(rows, values):
 
 
 # PLOTS
-def plot_transfer(records, folder):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_transfer(records, folder):
+    plt = pyplot()
     figure, (transfer, deviation) = plt.subplots(2, 1, figsize=(5.5, 6), sharex=True)
     for corner, record in records.items():
         interval, crossing = record[:, 0], record[:, 2]
@@ -181,16 +191,11 @@ def plot_transfer(records, folder):
     deviation.set_xlabel("dT (ps)")
     deviation.set_ylabel("deviation, input-referred (ps)")
     deviation.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "transfer.png"), dpi=90)
-    plt.close(figure)
+    save(plt, figure, os.path.join(folder, "transfer.png"))
 
 
 def plot_dnl(records, folder):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=(5.5, 3))
     for corner, density in records.items():
         axes.step(density["codes"], density["dnl"], where="mid", color=CORNER_COLOURS.get(corner), label=corner)
@@ -198,16 +203,11 @@ def plot_dnl(records, folder):
     axes.set_ylabel("DNL (LSB)")
     axes.legend()
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "dnl.png"), dpi=90)
-    plt.close(figure)
+    save(plt, figure, os.path.join(folder, "dnl.png"))
 
 
 def plot_wake(path, folder):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    plt = pyplot()
     try:
         waves = read_raw(path)
     except RawFileError as error:
@@ -229,9 +229,7 @@ def plot_wake(path, folder):
     logic.set_yticks([2.5 * (len(names) - 1 - index) for index in range(len(names))], names)
     logic.set_xlabel("time (ns)")
     logic.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(folder, "wake.png"), dpi=90)
-    plt.close(figure)
+    save(plt, figure, os.path.join(folder, "wake.png"))
 
 
 # DOCUMENT

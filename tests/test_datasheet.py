@@ -1,0 +1,90 @@
+import pytest
+
+from figslope.datasheet import DatasheetError, conversion_records, read_values, row_table, worst
+
+STRETCH_ROW = {"name": "stretch", "figure": "convert.stretch", "min": 123.84, "max": 134.16}
+CURRENT_ROW = {"name": "sleep_current", "figure": "sleep.ivdda_ua", "max": 1, "unit": "uA"}
+MARGIN_ROW = {"name": "sources_margin", "figure": "sources.margin_units_mv", "min": 50, "unit": "mV"}
+
+
+# WORST FIGURE
+@pytest.mark.parametrize("figures", [
+    [("tt", 126.7), ("ss_cold", 133.0), ("ff_hot", 123.2)],
+    [("ff_hot", 123.2), ("ss_cold", 133.0), ("tt", 126.7)],
+])
+def test_worst_of_a_window_is_nearest_its_edge(figures):
+    assert worst(STRETCH_ROW, figures) == ("ff_hot", 123.2)
+
+
+@pytest.mark.parametrize("figures", [
+    [("tt", 0.02), ("ff_hot", 0.12)],
+    [("ff_hot", 0.12), ("tt", 0.02)],
+])
+def test_worst_of_a_maximum_is_the_largest(figures):
+    assert worst(CURRENT_ROW, figures) == ("ff_hot", 0.12)
+
+
+@pytest.mark.parametrize("figures", [
+    [("tt", 305.0), ("ss_cold", 93.0)],
+    [("ss_cold", 93.0), ("tt", 305.0)],
+])
+def test_worst_of_a_minimum_is_the_smallest(figures):
+    assert worst(MARGIN_ROW, figures) == ("ss_cold", 93.0)
+
+
+def test_a_figure_past_its_limit_reads_missed():
+    line = row_table([CURRENT_ROW], {"sleep_current": [("tt", 0.5), ("ff_hot", 2.0)]})[0]
+    assert line[3:5] == ("2", "ff_hot")
+    assert line[-1] == "missed"
+
+
+def test_a_row_without_a_figure_fails():
+    with pytest.raises(DatasheetError, match="sleep_current"):
+        row_table([CURRENT_ROW], {})
+
+
+# RUN FILES
+def test_values_are_read_by_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nstretch,tt,126.67,,schematic\nstretch,ff_hot,123.15,,schematic\n")
+    assert read_values(str(path)) == {"stretch": [("tt", 126.67), ("ff_hot", 123.15)]}
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError):
+        read_values(str(tmp_path / "values.csv"))
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\nstretch,tt,many,\n")
+    with pytest.raises(DatasheetError, match="not a number"):
+        read_values(str(path))
+
+
+def test_values_without_their_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,value\nstretch,126.67\n")
+    with pytest.raises(DatasheetError, match="where"):
+        read_values(str(path))
+
+
+def test_conversions_are_read_from_the_convert_log(tmp_path):
+    folder = tmp_path / "convert" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(
+        "conversion dt=  100.0ps code=  8 ideal=  3.22 crossing=  31.163ns\n"
+        "conversion dt= 1500.0ps code= 53 ideal= 48.37 crossing= 209.531ns\n"
+        "stretch = 126.67\n")
+    record = conversion_records(str(tmp_path), ["tt"])["tt"]
+    assert record[:, 0] == pytest.approx([100e-12, 1500e-12])
+    assert record[:, 1].tolist() == [8, 53]
+    assert record[:, 2] == pytest.approx([31.163e-9, 209.531e-9])
+
+
+def test_a_convert_log_without_conversions_fails(tmp_path):
+    folder = tmp_path / "convert" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("stretch = 126.67\n")
+    with pytest.raises(DatasheetError, match="fewer than two"):
+        conversion_records(str(tmp_path), ["tt"])

@@ -207,7 +207,10 @@ Two commands do all the set-up on a fresh machine with the tools below installed
 bench over its samples. `make layout` draws and checks the core. `make model` fits the
 Python model at every corner and checks it against a transistor conversion pair, and `make dnl`
 then prints the model's code-density DNL and INL from the parameter files of those runs
-(doc/model.rst). `make datasheet` is not built yet and fails with a message.
+(doc/model.rst). `make datasheet` writes doc/datasheet.rst and its plots in doc/datasheet/ from
+the last whole `signoff run signoff/figslope.toml` (its values.csv and run folders under
+build/signoff/figslope) and the models fitted in it. It needs matplotlib, which CI does not
+install, as CI does not write the datasheet.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
 105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
