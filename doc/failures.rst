@@ -37,7 +37,8 @@ extracted into the whole-circuit benches; the others from the run named.
      - four (below, "Source current over the resistor corner")
    * - jitter (stretch row)
      - 8.0 ps at tt, 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
-     - one (below, "Jitter estimate")
+     - three (below, "Jitter estimate"); the filter of attempt 3 reads 2.75 to 3.87 ps and was
+       not kept
 
 Current ratio of the source units
 ---------------------------------
@@ -162,6 +163,26 @@ Jitter estimate
   estimate to 7.93, 6.60 and 10.75 ps at tt, ss_cold and ff_hot (``signoff run``). A variant
   with one copy per branch saved 10.5 uA but read 11.43 ps at tt and was not kept. The noise
   on source_gate is about the same as before; at ff_hot I1 is lower, so it is a larger share.
+- Attempt 2: a low-pass between the reference diode and the source units' gates, a
+  res_high_po of about 110 kohm with the units' own gate capacitance (a pole near 1.5 MHz),
+  shorted by an NMOS bypass from power-down until a timer runs out. The timer is a 120 fF MIM
+  charged by a copy of the diode's current and discharged by two sink units in series, so it
+  runs only once the diode carries nearly the sink's current, and a charge dummy takes back what
+  the bypass leaves on the gates. The estimate fell to 2.76, 2.45 and 3.88 ps at tt, ss_cold and
+  ff_hot, but bias_wake rose to 46.3, 41.5 and 55.3 ns (42.7, 40.4 and 50.6 before), as the
+  timer's copy device and the bypass's resistance slowed the gates' wake by about 3.5 ns. Not
+  kept.
+- Attempt 3: the bypass moved to the diode's drain, widened to W = 4 and gated by a NOR of the
+  timer and the power-down clamp, with a smaller timer copy. The estimate read 2.75, 2.44 and
+  3.87 ps and bias_wake 39.96, 36.08 and 48.33 ns, better than before at every corner (startup
+  and jitter at each corner, schematic). It was not kept for three reasons. The turn-off of the
+  bypass, 220 to 330 ns after release at tt, kicks I1 by 0.2 to 0.3%, and at 1380 to 1400 ns,
+  where the startup bench takes the final value, I1 of the woken instance still stood 0.20 to
+  0.27% above the supply-ramped one's, so bias_wake is read against a level that has not
+  settled. Small changes of the bypass's width, its capacitor or its pull-down length moved
+  bias_wake between 38 and 240 ns (a kick past 0.5%), and the timer runs on the difference of
+  two currents of about 0.4 uA, so no mismatch run has shown that the samples stay clear of
+  that edge. The sources, sleep and wake benches were not run on it.
 
 Comparator offset at the slow corner
 ------------------------------------
