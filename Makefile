@@ -73,10 +73,12 @@ dnl:
 	$(PYTHON) -m figslope.model dnl $(foreach corner,$(MODEL_CORNERS),$(MODEL_RUNS)/$(corner)/model.json)
 
 # DATASHEET
-# doc/datasheet.rst and its plots are written from the last whole run (build/signoff/figslope/spec)
-# and from the records of make dnl.
+# doc/datasheet.rst and its plots are written from a whole run's folder and the models fitted in
+# it; DATASHEET_RUN names that run in the text.
+DATASHEET_RUNS ?= build/signoff/figslope/spec
+DATASHEET_RUN ?= signoff run signoff/figslope.toml
 datasheet: core_layout.png
-	$(PYTHON) -m figslope.datasheet
+	$(PYTHON) -m figslope.datasheet --runs $(DATASHEET_RUNS) --run "$(DATASHEET_RUN)"
 
 clean:
 	rm -rf build

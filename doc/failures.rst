@@ -8,8 +8,8 @@ Open misses
 -----------
 
 These limits are still missed and stand in signoff/pending with their best figures. The convert
-figures come from ``make corners`` and the mismatch figures from ``make mc``, with the drawn core
-extracted into the whole-circuit benches; the others from the run named.
+figures come from ``make corners`` and the mismatch figures from the whole run of ``.ci/run``,
+with the drawn core extracted into the whole-circuit benches; the others from the run named.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ extracted into the whole-circuit benches; the others from the run named.
      - three (below, "Couplings of the drawn channels", "Steering drive on the drawn wiring"
        and "Comparator on the drawn core")
    * - stretch_mismatch and intercept_mismatch (extracted)
-     - 125.37 to 135.59 and 117.81 to 128.88 at ss_cold and ff_hot; intercept 94.8 to
-       193.5 ps at tt and 174.9 to 326.1 ps at ss_cold
+     - 117.97 to 128.87 at ff_hot (met at tt and ss_cold); intercept 94.7 to 193.9 ps at tt and
+       173.7 to 329.0 ps at ss_cold (.ci/run of commit 64fe770)
      - two for the spread (below, "Spread of the stretch factor over mismatch"), eight for the
        comparator
    * - bias_wake at ff_hot
@@ -247,6 +247,10 @@ Spread of the stretch factor over mismatch
   moves the crossover of the narrow-swing steering drive.
 - A sink of larger devices cut the bias block's own spread from 16% to 10.6% sigma but slowed the
   wake to 43 to 60 ns, so it was not kept.
+- On the extracted core, with the pair's second conversion 50 ns after clear rises (entry "Auto-zero
+  after an overdrive"), ``.ci/run`` of commit 64fe770 gave 125.19 to 129.94 at tt (sigma 0.62%)
+  and 125.86 to 132.82 at ss_cold (sigma 0.90%), both met, and 117.97 to 128.87 at ff_hot
+  (sigma 1.47%), whose mean of 123.4 carries the bend of the short intervals.
 
 Steering cascodes at the fast corner
 ------------------------------------

@@ -1,0 +1,137 @@
+figslope datasheet
+==================
+
+This file is written by ``make datasheet`` (figslope/datasheet.py). Do not edit it. The figures
+and plots come from ``signoff run signoff/figslope.toml in .ci/run of commit 64fe770``, and the code density from the
+model that its model bench fitted at each corner.
+
+figslope is a SKY130 hard macro for clock-skew and droop monitors. It is a dual-slope
+time-stretching TDC: I1 charges C1 from start to stop, then I1/16 charges C2 = 8 C1 until an
+auto-zeroed comparator sees the two ramps meet, 129 dT after start. A counter on the 250 MHz
+clock resolves that time, so a 0.1 to 1.5 ns interval reads as a count with a 31 ps step.
+The macro sleeps between bursts and gives its first code within 300 ns of waking.
+
+Ports
+-----
+
+===========  =========  ======================================================
+Port         Direction  Description
+===========  =========  ======================================================
+VDDA, VSSA   supply     analog supply, 1.62 to 1.98 V
+VPWR, VGND   supply     logic supply, the same supply as VDDA at separate pins
+start, stop  in         rising edges bound dT, caught by edge latches
+clk          in         250 MHz counting clock, running through sleep and wake
+rst_n        in         asynchronous reset of the logic, active low
+sleep        in         high is power-down
+code[7:0]    out        count from start to crossing
+valid        out        one-cycle strobe with each code
+over         out        no crossing within 96 counts of start, code 255
+ready        out        converter armed
+===========  =========  ======================================================
+
+Operating conditions
+--------------------
+
+Every row is judged at these corners unless the table says otherwise.
+
+=======  =======  ==========  ===============  =========  ==========
+Corner   Process  Supply (V)  Temperature (C)  Resistors  Capacitors
+=======  =======  ==========  ===============  =========  ==========
+tt       tt       1.8         27               typical    typical
+ss_cold  ss       1.62        0                high       high
+ff_hot   ff       1.98        105              low        low
+=======  =======  ==========  ===============  =========  ==========
+
+Figures
+-------
+
+The worst figure over the corners (or over the mismatch statistic) is given with its corner.
+Extracted core means the drawn core with its wiring capacitance and the bias as a schematic.
+Printed rows gate nothing.
+
+=========================  ============================================================================================  ======================  ========  =============================  ==============  =======
+Row                        What                                                                                          Limit                   Worst     Corner                         Source          Status
+=========================  ============================================================================================  ======================  ========  =============================  ==============  =======
+function_typical           Code error against 129 dT / 4 ns, whole circuit                                               max 9 LSB               5.13      tt                             extracted core  met
+function                   Code error against 129 dT / 4 ns, whole circuit, every corner                                 max 9 LSB               8.325     ss_cold                        extracted core  met
+stretch                    Stretch factor, 129 +-4%, best fit of crossing times                                          min 123.84, max 134.16  123.2     ff_hot                         extracted core  missed
+stretch_mismatch           Stretch factor, mean +-3 sigma of mismatch                                                    min 123.84, max 134.16  118       ff_hot, 3sigma of 30 samples   extracted core  missed
+linearity                  Deviation from the best-fit line, 0.1 to 1.5 ns, input-referred                               max 15 ps               23.36     ff_hot                         extracted core  missed
+intercept                  Zero-interval error, intercept of the best-fit line, input-referred                           min -150, max 150 ps    261.2     ss_cold                        extracted core  missed
+intercept_mismatch         Zero-interval error, mean +-3 sigma of mismatch                                               min -150, max 150 ps    329       ss_cold, 3sigma of 30 samples  extracted core  missed
+wake                       Code of 1.5 ns started 60 ns after power-down release, against its settled code               max 1 LSB               0.6415    ff_hot                         extracted core  met
+first_code                 Power-down release to the first valid code                                                    max 300 ns              295.6     ss_cold                        extracted core  met
+sleep_current              Analog supply current in power-down                                                           max 1 uA                0.1223    ff_hot                         extracted core  met
+active_current             Analog supply current, converting back to back at 4 MS/s                                      max 200 uA              191       tt                             extracted core  met
+startup                    Bias within 1% of its final current, from supply ramp and from power-down release             max 100 ns              54.41     ss_cold                        schematic       met
+model_agreement            Model stretch factor against the transistors                                                  max 1 %                 0.344     ff_hot                         model           met
+logic_bench                Failed checks of the self-checking logic bench                                                max 0                   0         tt                             RTL             met
+logic_reset                Unknown outputs after reset, Icarus                                                           max 0                   0         tt                             RTL             met
+flow_slack                 Worst setup and hold slack of the routed logic, slow and fast corners, 5% derate              min 0 ns                0.206     tt                             routed logic    met
+flow_route                 Routing and antenna violations of the routed logic                                            max 0                   0         tt                             routed logic    met
+jitter                     Single-shot jitter, input-referred, an estimate from .noise                                   max 5 ps                10.85     ff_hot                         schematic       missed
+dnl                        Code-density DNL from the model over a long random record                                     printed LSB             0.229     ff_hot                         model           printed
+logic_power                Logic power reported by the layout flow                                                       printed uW              757       tt                             routed logic    printed
+comparator_delay           Comparator delay on a 1.3 mV/ns ramp, worst over ramp1 levels                                 max 10 ns               6.996     ss_cold                        schematic       met
+comparator_delay_spread    Comparator delay change over ramp1 levels 0.02 to 0.4 V (6 ps at the input)                   max 0.8 ns              0.0862    ss_cold                        schematic       met
+comparator_range           Highest ramp1 level at which the comparator still decides                                     min 0.75 V              0.75      tt                             schematic       met
+comparator_offset          Residual comparator offset after auto-zero, sigma of mismatch (3 sigma 2 mV)                  max 0.67 mV             0.1816    ff_hot, sigma of 30 samples    schematic       met
+comparator_sleep           Comparator supply current in power-down                                                       max 0.2 uA              0.02447   ss_cold                        schematic       met
+comparator_current         Comparator supply current awake                                                               max 70 uA               48.63     tt                             schematic       met
+bias_sleep                 Bias supply current in power-down                                                             max 0.2 uA              0.001423  ff_hot                         schematic       met
+bias_wake                  Source current within 0.5% of its final value after sleep_held falls                          max 45 ns               50.62     ff_hot                         schematic       missed
+sources_margin             Saturation margin of the source units with the ramps at the top of their range                min 50 mV               93.19     ss_cold                        schematic       met
+current_ratio              I1/I2 of the source units at the ramps' working levels, 16 within 0.7%                        min 15.888, max 16.112  16.08     ff_hot                         schematic       met
+steering_margin_ramp1      Saturation margin of the I1 steering cascode with ramp1 at the top of its range               min 50 mV               314.3     ff_hot                         schematic       met
+steering_margin_ramp2      Saturation margin of the I2 steering cascode with ramp2 at ramp1's top                        min 50 mV               302.4     ff_hot                         schematic       met
+sources_margin_low_supply  I1 steering cascode margin at 1.62 V, which at ff_hot is ff, 1.62 V and 105 C                 min 50 mV               318       ff_hot vdd=1.62                schematic       met
+cosim_codes                Codes of the cosimulated logic against crossings placed a known number of clocks after start  max 0 count             0         tt                             schematic       met
+cosim_bit_order            Code bits out of order between the cosimulated logic and its port cells                       max 0                   0         tt                             schematic       met
+model_stretch              Stretch factor of the Python model, 129 +-4%, best fit of crossing times                      min 123.84, max 134.16  125.9     ff_hot                         model           met
+=========================  ============================================================================================  ======================  ========  =============================  ==============  =======
+
+Missed rows stand open in signoff/pending, each with the attempts recorded in doc/failures.rst.
+Jitter is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+The comparator needs time to recover from the overdrive that ends a conversion. At ss_cold a
+start less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns
+(half a count) late. At 4 MS/s that happens only after a 1.5 ns conversion.
+
+Transfer curve
+--------------
+
+Crossing time against dT at each corner and its deviation from the best-fit line, from the
+convert runs (extracted core). The grey band is the 15 ps linearity limit.
+
+=======  =======  ==============
+Corner   Stretch  Intercept (ps)
+=======  =======  ==============
+tt       126.67   142.5
+ss_cold  127.66   261.2
+ff_hot   123.15   65.0
+=======  =======  ==============
+
+.. image:: datasheet/transfer.png
+
+Code density
+------------
+
+DNL of the model over 1000000 conversions with dT uniform over 0.1 to 1.5 ns (seed
+1), with the model's noise, offset and clock phase, as ``make dnl`` computes it.
+
+.. image:: datasheet/dnl.png
+
+Wake-up conversion
+------------------
+
+The wake run at tt (extracted core): sleep falls, a 1.5 ns interval starts 60 ns later, and
+its code is strobed by valid.
+
+.. image:: datasheet/wake.png
+
+Core layout
+-----------
+
+Sources, capacitor array, comparator and reset switches drawn as one cell (layout/core.tcl).
+
+.. image:: ../core_layout.png

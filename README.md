@@ -53,64 +53,68 @@ so the first conversion needs no calibration.
 ## Results
 
 The whole-circuit benches (convert, mismatch, wake, sleep) simulate the drawn core, extracted
-with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The block
-benches (sources, comparator, startup, jitter) simulate the schematics through
-bench/core_schematic.spice, because they probe devices inside the core. The convert and wake
-figures come from `make corners`, the mismatch figures from `make mc`, the model figures from
-`make model` and `make dnl` (doc/model.rst), and the sleep, sources, startup and jitter figures
-from `signoff sim signoff/figslope.toml BENCH` of the same design (jitter at tt only). The model
-bench fits its parameters on the extracted core and takes its noise from the jitter deck on the
-schematics. The
-comparator figures are from the last whole `signoff run signoff/figslope.toml`, as the
-comparator has not changed since. The logic's figures come from `signoff sim
-signoff/figslope.toml logic` and `flow`, the latter on the routed logic (below, "Logic
-layout"). The limits are the specification's; rows marked "missed"
-stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at 1.62 V and 0 C with
-high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
+with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The model bench
+fits its parameters on the extracted core too. The block benches (sources, comparator, startup,
+jitter) simulate the schematics through bench/core_schematic.spice, because they probe devices
+inside the core. Every figure below comes from the whole `signoff run signoff/figslope.toml` of
+`.ci/run` on commit 64fe770, the figures of the routed logic included (below, "Logic layout").
+doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
+rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
+1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Code error against 129 dT / 4 ns | 9 LSB | 5.13 | 8.33 | 3.13 | convert |
 | Stretch factor, best fit of crossing times | 123.84 to 134.16 | 126.67 | 127.66 | 123.15 (missed) | convert |
-| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 125.30 to 130.26 | 125.37 to 135.59 (missed) | 117.81 to 128.88 (missed) | mismatch |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 125.19 to 129.94 | 125.86 to 132.82 | 117.97 to 128.87 (missed) | mismatch |
 | Deviation from the best-fit line, input-referred | 15 ps | 12.92 ps | 13.73 ps | 23.36 ps (missed) | convert |
 | Intercept, input-referred | +-150 ps | 142.5 ps | 261.2 ps (missed) | 65.0 ps | convert |
-| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 94.8 to 193.5 ps (missed) | 174.9 to 326.1 ps (missed) | 35.6 to 124.0 ps | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.45 | 0.16 | 0.65 | wake |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 94.7 to 193.9 ps (missed) | 173.7 to 329.0 ps (missed) | 35.5 to 124.0 ps | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.44 | 0.15 | 0.64 | wake |
 | First valid code after release | 300 ns | 279.5 | 295.6 | 267.5 | wake |
 | Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.019 uA | 0.033 uA | 0.122 uA | sleep |
 | Analog supply current at 4 MS/s | 200 uA at tt | 191.0 uA | 154.8 uA | 240.4 uA (not judged) | convert |
 | Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.4 ns | 51.5 ns | startup |
 | Source current within 0.5% after release | 45 ns | 42.7 ns | 40.4 ns | 50.6 ns (missed) | startup |
-| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 8.0 ps | not rerun | not rerun | jitter |
+| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 8.0 ps | 6.65 ps | 10.85 ps | jitter |
 | Comparator delay on a 1.3 mV/ns ramp (schematic) | 10 ns | 6.35 ns | 7.00 ns | 6.95 ns | comparator |
 | Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.016 ns | 0.086 ns | 0.069 ns | comparator |
-| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.18 mV worst of three | | | comparator |
+| Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.088 mV | 0.081 mV | 0.182 mV | comparator |
 | I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.93 | 16.08 | sources |
 | Source units' saturation margin at the ramps' top | 50 mV | 305 mV | 93 mV | 614 mV | sources |
 | Steering cascode margins, I1 and I2 | 50 mV | 519, 498 mV | 666, 638 mV | 314, 302 mV | sources |
 | 1 + slope ratio of the ramps, extracted core alone (signoff/core.toml) | 123.84 to 134.16 | 127.07 | 126.69 | 128.05 | ramps |
-| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.04% | 1.16% (missed) | 0.39% | model |
+| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.14% | 0.30% | 0.34% | model |
 | Model's stretch factor, best fit | 123.84 to 134.16 | 128.04 | 128.44 | 125.86 | model |
-| Model's code-density DNL, INL over 10^6 conversions | stretch | 0.18, 0.40 LSB | 0.14, 0.16 LSB | 0.23, 0.87 LSB | model |
+| Model's code-density DNL over 10^6 conversions | stretch | 0.18 LSB | 0.14 LSB | 0.23 LSB | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
 | Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.206 ns | | | flow |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | flow |
 | Logic power, tt Liberty | stretch | 757 uW | | | flow |
 
 On the drawn core every conversion from 0.1 to 1.5 ns crosses after the ramps meet, and the code
-error is within 9 LSB at every corner. Three things still miss:
+error is within 9 LSB at every corner. These still miss, each with three or more attempts in
+doc/failures.rst:
 
 - The intercept at ss_cold. The crossing comes 32 to 35 ns after 129 dT there: about 16 ns is
   the comparator's delay on the drawn core (12.0, 15.9 and 9.0 ns at tt, ss_cold and ff_hot
   from the ramps meeting, for a 0.1 ns interval on the ramps deck of signoff/core.toml, against
   3 to 6 ns on the schematic), and the rest is ramp1's window and pedestal and ramp2's late
-  start. The wiring on out2
-  and on the first stage's outputs sets the delay; three stage changes did not keep the offset
-  and gain (doc/failures.rst).
+  start. The wiring on out2 and on the first stage's outputs sets the delay; the stage changes
+  tried did not keep the offset and gain.
 - The stretch factor and the deviation at ff_hot. The short intervals there cross about 8 ns
   later than the line through the long ones, which tilts the fit.
-- The mismatch rows, which carry the same terms with their spread.
+- The mismatch rows, which carry the same terms with their spread: the stretch factor at ff_hot
+  and the intercept at tt and ss_cold.
+- The source current's wake at ff_hot (50.6 ns against 45) and the jitter estimate (a stretch
+  row). A filter on the sources' gate brought the estimate to 2.75 to 3.87 ps, but it was not
+  kept, as the source current had not settled after its bypass opened.
+
+The comparator needs time to recover from the overdrive that ends a conversion. At ss_cold a
+start less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns
+(half a count) late. At 4 MS/s that happens only after a 1.5 ns conversion. The mismatch and
+model benches start their second conversion 38 ns after ready, as a conversion at 4 MS/s does
+after one of up to 1.25 ns.
 
 The tt column of the convert bench (extracted core):
 
@@ -199,8 +203,9 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   over ten intervals, printing each code against 129 dT / 4 ns.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
-  pending list. In a fresh clone on 8 cores the last run took 47 minutes (2805 s, `.ci/run` of
-  commit 81d7226), most of it in the mismatch samples and the wake bench.
+  pending list. In a fresh clone on 8 cores the last run took 38 minutes (2255 s, `.ci/run` of
+  commit 64fe770), of which 32 went to the rows and 5 to the planted faults. The 90 mismatch
+  samples take 59% of the CPU time, and convert at ss_cold runs 19 minutes on its own.
 
 `make flow-bench` takes the logic through OpenROAD-flow-scripts and times it (bench flow).
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
@@ -210,7 +215,8 @@ then prints the model's code-density DNL and INL from the parameter files of tho
 (doc/model.rst). `make datasheet` writes doc/datasheet.rst and its plots in doc/datasheet/ from
 the last whole `signoff run signoff/figslope.toml` (its values.csv and run folders under
 build/signoff/figslope) and the models fitted in it. It needs matplotlib, which CI does not
-install, as CI does not write the datasheet.
+install, as CI does not write the datasheet. The committed datasheet was written from the run
+folder of `.ci/run` on commit 64fe770.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
 105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
@@ -235,4 +241,4 @@ signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 | figslope/ | measurement code (raw files, crossing times, best-fit line, jitter estimate), the converter's model and its bench |
 | tests/ | pytest of the measurement code, logic benches, test inputs in tests/cases |
 | signoff/ | figslope.limits.toml (locked copy), figslope.toml, core.toml (the drawn core), pending |
-| doc/ | design review table, design failures, crossings, model |
+| doc/ | datasheet (generated, with its plots in doc/datasheet/), design review table, design failures, crossings, model |
