@@ -524,3 +524,6 @@ Bench notes
   of clear, and 5 ps read 127.85. The convert and mismatch decks keep 10 ps.
 - Scratch decks run without signoff's start-up file (``set ngbehavior=hsa``) drew other mismatch
   samples and read other figures. Scratch runs must use the same start-up file.
+- Of the RTL patches tried as the planted logic fault, three passed the logic bench (failures 0):
+  the over limit at 95 counts, and the lone-stop limit at 1 and at 3 edges. Its cases do not pin
+  those limits. The over limit at 97 counts fails it and is the planted fault over_count.
