@@ -2,7 +2,7 @@ figslope datasheet
 ==================
 
 This file is written by ``make datasheet`` (figslope/datasheet.py). Do not edit it. The figures
-and plots come from ``signoff run signoff/figslope.toml in .ci/run of commit 64fe770``, and the code density from the
+and plots come from ``signoff run signoff/figslope.toml in .ci/run of commit 8910836``, and the code density from the
 model that its model bench fitted at each corner.
 
 figslope is a SKY130 hard macro for clock-skew and droop monitors. It is a dual-slope

@@ -57,7 +57,8 @@ with its wiring capacitance (below, "Core layout"), and the bias as its schemati
 fits its parameters on the extracted core too. The block benches (sources, comparator, startup,
 jitter) simulate the schematics through bench/core_schematic.spice, because they probe devices
 inside the core. Every figure below comes from the whole `signoff run signoff/figslope.toml` of
-`.ci/run` on commit 64fe770, the figures of the routed logic included (below, "Logic layout").
+`.ci/run` on commit 8910836, the figures of the routed logic included (below, "Logic layout"),
+and the run on commit 64fe770 gave the same values.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
@@ -203,9 +204,10 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   over ten intervals, printing each code against 129 dT / 4 ns.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
-  pending list. In a fresh clone on 8 cores the last run took 38 minutes (2255 s, `.ci/run` of
-  commit 64fe770), of which 32 went to the rows and 5 to the planted faults. The 90 mismatch
-  samples take 59% of the CPU time, and convert at ss_cold runs 19 minutes on its own.
+  pending list. In a fresh clone on 8 cores the last run took 27 minutes (1598 s, `.ci/run` of
+  commit 8910836), of which 22 went to the rows and 5 to the planted faults. The 90 mismatch
+  samples take 53% of the CPU time of the rows and convert 18%, and convert's longest corner runs
+  11 minutes on its own.
 
 `make flow-bench` takes the logic through OpenROAD-flow-scripts and times it (bench flow).
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
@@ -216,7 +218,7 @@ then prints the model's code-density DNL and INL from the parameter files of tho
 the last whole `signoff run signoff/figslope.toml` (its values.csv and run folders under
 build/signoff/figslope) and the models fitted in it. It needs matplotlib, which CI does not
 install, as CI does not write the datasheet. The committed datasheet was written from the run
-folder of `.ci/run` on commit 64fe770.
+folder of `.ci/run` on commit 8910836.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
 105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
