@@ -44,7 +44,8 @@ Clr ready 0 5f
 
 * SIMULATION
 * The largest step is 50 ps. Against 10 ps it moved the crossings by 0.14 ns at most and
-* code_shift_lsb by 0.012 at the three corners, with the clock's edges bounding the steps.
+* code_shift_lsb by 0.012 at the three corners. The convert deck keeps 10 ps, as 50 ps moved its
+* crossings at ss_cold by up to 0.54 ns.
 .control
 save v(start) v(stop) v(sleep) v(xdut.crossed) v(valid) v(code0) v(code1) v(code2) v(code3)
 + v(code4) v(code5) v(code6) v(code7) v(xdut.xanalog.xcore.ramp1) v(xdut.xanalog.xcore.ramp2)

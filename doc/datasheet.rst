@@ -14,20 +14,20 @@ The macro sleeps between bursts and gives its first code within 300 ns of waking
 Ports
 -----
 
-===========  =========  ======================================================
+===========  =========  ===============================================================================================================================================
 Port         Direction  Description
-===========  =========  ======================================================
+===========  =========  ===============================================================================================================================================
 VDDA, VSSA   supply     analog supply, 1.62 to 1.98 V
-VPWR, VGND   supply     logic supply, the same supply as VDDA at separate pins
-start, stop  in         rising edges bound dT, caught by edge latches
-clk          in         250 MHz counting clock, running through sleep and wake
+VPWR, VGND   supply     logic supply, the same supply as VDDA at separate pins, joined within 50 mV
+start, stop  in         rising edges bound dT, caught by edge latches, so pulses of 1 ns or more serve
+clk          in         250 MHz counting clock; must run through sleep and wake
 rst_n        in         asynchronous reset of the logic, active low
-sleep        in         high is power-down
-code[7:0]    out        count from start to crossing
-valid        out        one-cycle strobe with each code
-over         out        no crossing within 96 counts of start, code 255
+sleep        in         high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off
+code[7:0]    out        count from start to crossing; a stop less than about two clocks before start reads as the zero-interval code, an earlier one gives no code
+valid        out        one-cycle strobe with each code; none for a conversion cut by sleep
+over         out        no crossing within 96 counts of start (missing or late stop); code 255
 ready        out        converter armed
-===========  =========  ======================================================
+===========  =========  ===============================================================================================================================================
 
 Operating conditions
 --------------------

@@ -70,7 +70,7 @@ Model bench
 -----------
 
 ``signoff sim signoff/figslope.toml model`` runs figslope/model_bench.py once a corner. It
-simulates bench/model_ramps.sp on the extracted core and the bias schematic, fits the model,
+simulates bench/model_ramps.sp on the extracted core and the bias schematic, both from the netlist that signoff gives it, fits the model,
 runs bench/jitter.sp for the noise, and then converts 0.1 and 1.5 ns on transistors with
 bench/mismatch.sp on the same netlist. Nothing is shared between runs. Any ngspice error, a
 missing output, a run that ends early or a failed fit makes it exit with 1.

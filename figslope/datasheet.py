@@ -25,18 +25,6 @@ EXTRACTED = {"convert", "mismatch", "wake", "sleep"}
 SCHEMATIC = {"sources", "comparator", "startup", "jitter", "logic_cosim"}
 SOURCE_NAMES = {"model": "model", "flow": "routed logic", "logic": "RTL"}
 
-PORTS = [
-    ("VDDA, VSSA", "supply", "analog supply, 1.62 to 1.98 V"),
-    ("VPWR, VGND", "supply", "logic supply, the same supply as VDDA at separate pins"),
-    ("start, stop", "in", "rising edges bound dT, caught by edge latches"),
-    ("clk", "in", "250 MHz counting clock, running through sleep and wake"),
-    ("rst_n", "in", "asynchronous reset of the logic, active low"),
-    ("sleep", "in", "high is power-down"),
-    ("code[7:0]", "out", "count from start to crossing"),
-    ("valid", "out", "one-cycle strobe with each code"),
-    ("over", "out", "no crossing within 96 counts of start, code 255"),
-    ("ready", "out", "converter armed"),
-]
 
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
 
@@ -55,6 +43,21 @@ def read_rows(paths):
     if not rows or not corners:
         raise DatasheetError("no rows or no corners in " + ", ".join(paths))
     return rows, corners
+
+
+def read_ports(path):
+    """Rows of the Ports table of the README, as the macro's users read it."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    section = re.search(r"^## Ports\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL)
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+            for line in (section.group(1).splitlines() if section else []) if line.startswith("|")]
+    if len(rows) < 3 or any(len(row) != 3 for row in rows):
+        raise DatasheetError(f"{path}: no Ports table of three columns")
+    return [tuple(row) for row in rows[2:]]
 
 
 def read_values(path):
@@ -241,7 +244,7 @@ def rst_table(header, lines):
     return "\n".join([rule, text(header), rule, *[text(line) for line in lines], rule])
 
 
-def document(rows, corners, values, run, records):
+def document(rows, corners, values, run, records, ports):
     conditions = [(c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
                    c.get("cap", "typical")) for c in corners]
     transfer = [(corner, f"{fit_line(r[:, 0], r[:, 2])[0]:.2f}",
@@ -263,7 +266,7 @@ def document(rows, corners, values, run, records):
         "Ports",
         "-----",
         "",
-        rst_table(("Port", "Direction", "Description"), PORTS),
+        rst_table(("Port", "Direction", "Description"), ports),
         "",
         "Operating conditions",
         "--------------------",
@@ -347,7 +350,7 @@ def main(argv):
         plot_transfer(records, plots)
         plot_dnl(dnl, plots)
         plot_wake(wake[0], plots)
-        text = document(rows, corners, values, args.run, records)
+        text = document(rows, corners, values, args.run, records, read_ports("README.md"))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

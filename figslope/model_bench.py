@@ -15,7 +15,6 @@ from figslope.raw import RawFileError, read_raw
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 SCHEMATIC_BLOCKS = ("bias", "sources", "caparray", "resetsw", "comparator")
-STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_AREA = 8.66 * 8.66      # um2 of the array's unit, as the deck's MIM unit
 
@@ -44,43 +43,32 @@ def absolute_includes(lines, root):
     return out
 
 
-def standard_cells(lines, folder):
-    """The kit's standard cells that a deck instantiates, copied into one file."""
-    names = sorted({word.lower() for line in lines if line[:1] in "xX"
-                    for word in line.split() if word.lower().startswith("sky130_fd_sc_hd__")})
-    if not names:
-        return None
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STANDARD_CELLS)
-    try:
-        with open(library) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BenchError(f"{library}: cannot read ({error.strerror})") from None
-    blocks = []
-    for name in names:
-        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-        if not match:
-            raise BenchError(f"{library}: no subcircuit {name}")
-        blocks.append(match.group(0))
-    path = os.path.join(folder, "standard_cells.spice")
-    with open(path, "w") as handle:
-        handle.write("\n".join(blocks) + "\n")
-    return path
+def defined_cells(paths):
+    names = set()
+    for path in paths:
+        try:
+            with open(path) as handle:
+                names.update(match.group(1).lower() for match in
+                             re.finditer(r"^\s*\.subckt\s+(\S+)", handle.read(), re.IGNORECASE | re.MULTILINE))
+        except OSError as error:
+            raise BenchError(f"{path}: cannot read ({error.strerror})") from None
+    return names
 
 
 def compose(deck, folder, header, cells, root):
     """A run deck: the deck's title, the corner's header, the given cells, then the deck's body.
-    spice/core.spice is dropped where the netlist brings the extracted core."""
+    The deck's own include of a cell that the given files define is dropped, as signoff does."""
     with open(os.path.join(root, deck)) as handle:
         lines = handle.read().splitlines()
-    body = [line for line in lines[1:]
-            if not re.match(r"\s*\.include\s+spice/core\.spice\s*$", line, re.IGNORECASE)]
+    given = defined_cells(cells)
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"\s*\.include\s+spice/(\w+)\.spice\s*$", line, re.IGNORECASE)
+        if not (match and match.group(1).lower() in given):
+            body.append(line)
     body = absolute_includes(body, root)
     os.makedirs(folder, exist_ok=True)
-    extra = standard_cells(body, folder)
     includes = [f".include {header}"] + [f".include {path}" for path in cells]
-    if extra:
-        includes.append(f".include {extra}")
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write("\n".join([lines[0]] + includes + body) + "\n")
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
@@ -337,8 +325,7 @@ def run(root, folder, header, netlist, corner):
     model.save(parameters, os.path.join(folder, "model.json"))
 
     pair = os.path.join(folder, "pair")
-    simulate("bench/mismatch.sp", pair, header, [netlist, os.path.join(root, "spice", "bias.spice")], root,
-             ["mismatch.raw"])
+    simulate("bench/mismatch.sp", pair, header, [netlist], root, ["mismatch.raw"])
     waves = complete(read_raw(os.path.join(pair, "mismatch.raw")), tran_stop("bench/mismatch.sp", root),
                      "bench/mismatch.sp")
     short, long, transistor = transistor_pair(waves)

@@ -1,6 +1,6 @@
 import pytest
 
-from figslope.datasheet import DatasheetError, conversion_records, read_values, row_table, worst
+from figslope.datasheet import DatasheetError, conversion_records, read_ports, read_values, row_table, worst
 
 STRETCH_ROW = {"name": "stretch", "figure": "convert.stretch", "min": 123.84, "max": 134.16}
 CURRENT_ROW = {"name": "sleep_current", "figure": "sleep.ivdda_ua", "max": 1, "unit": "uA"}
@@ -88,3 +88,17 @@ def test_a_convert_log_without_conversions_fails(tmp_path):
     (folder / "post.log").write_text("stretch = 126.67\n")
     with pytest.raises(DatasheetError, match="fewer than two"):
         conversion_records(str(tmp_path), ["tt"])
+
+
+def test_ports_come_from_the_readme_table(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("# x\n\n## Ports\n\n| Port | Direction | Description |\n|---|---|---|\n"
+                    "| clk | in | counting clock |\n| ready | out | converter armed |\n\n## Results\n\n| a | b | c |\n")
+    assert read_ports(str(path)) == [("clk", "in", "counting clock"), ("ready", "out", "converter armed")]
+
+
+def test_a_readme_without_ports_fails(tmp_path):
+    path = tmp_path / "README.md"
+    path.write_text("# x\n\n## Results\n\n| a | b | c |\n|---|---|---|\n| 1 | 2 | 3 |\n")
+    with pytest.raises(DatasheetError, match="Ports"):
+        read_ports(str(path))

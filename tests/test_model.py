@@ -172,27 +172,24 @@ def test_ramp_capacitance_needs_both_ramps(tmp_path):
         model_bench.ramp_capacitance(str(netlist), 150e-15)
 
 
-def test_composed_deck_drops_the_schematic_core(tmp_path):
+def test_composed_deck_drops_its_own_copy_of_a_given_cell(tmp_path):
     deck = tmp_path / "bench.sp"
-    deck.write_text("title line\n.include spice/core.spice\n.include spice/figslope_analog.spice\n"
-                    "Xbuf a 0 0 p p y sky130_fd_sc_hd__buf_1\n.end\n")
-    library = tmp_path / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice"
-    library.mkdir(parents=True)
-    (library / "sky130_fd_sc_hd.spice").write_text(
-        ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n"
-        ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    os.environ["PDK_ROOT"], saved = str(tmp_path), os.environ.get("PDK_ROOT")
-    try:
-        path = model_bench.compose("bench.sp", str(tmp_path / "run"), "/h.spice", ["/c.spice"], str(tmp_path))
-    finally:
-        if saved is None:
-            del os.environ["PDK_ROOT"]
-        else:
-            os.environ["PDK_ROOT"] = saved
+    deck.write_text("title line\n.include spice/core.spice\n.include spice/bias.spice\n"
+                    ".include spice/figslope_analog.spice\nXbuf a 0 0 p p y sky130_fd_sc_hd__buf_1\n.end\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt core a b\n.ends core\n.SUBCKT sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n.ends\n")
+    path = model_bench.compose("bench.sp", str(tmp_path / "run"), "/h.spice", [str(cells)], str(tmp_path))
     lines = open(path).read().splitlines()
     assert lines[0] == "title line"
-    assert lines[1:3] == [".include /h.spice", ".include /c.spice"]
+    assert lines[1:3] == [".include /h.spice", f".include {cells}"]
     assert not any(line.endswith("spice/core.spice") for line in lines)
+    assert f".include {tmp_path}/spice/bias.spice" in lines
     assert f".include {tmp_path}/spice/figslope_analog.spice" in lines
-    cells = open(tmp_path / "run" / "standard_cells.spice").read()
-    assert "buf_1" in cells and "inv_1" not in cells
+
+
+def test_composed_deck_fails_without_its_cells(tmp_path):
+    (tmp_path / "bench.sp").write_text("title line\n.end\n")
+    with pytest.raises(model_bench.BenchError, match="cannot read"):
+        model_bench.compose("bench.sp", str(tmp_path / "run"), "/h.spice", [str(tmp_path / "none.spice")],
+                            str(tmp_path))
+
