@@ -17,7 +17,7 @@ Vstop stop_src 0 PWL(0 0 41.5n 0 41.55n {vdd})
 Rstop stop_src stop 50
 
 * CORE AND BIAS
-XDUT start stop clear sleep_held source_gate ibias started stopped crossed VDDA 0 core
+XDUT start stop clear sleep_held source_gate ibias started stopped crossed stop_first VDDA 0 core
 Xbias sleep_held source_gate ibias VDDA 0 bias
 Xstarted started 0 0 VPWR VPWR started_logic sky130_fd_sc_hd__buf_1
 Xstopped stopped 0 0 VPWR VPWR stopped_logic sky130_fd_sc_hd__buf_1

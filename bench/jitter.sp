@@ -9,7 +9,7 @@ vdd vdda 0 {vdd}
 * ties (stronger than the keepers) set the start latch and clear the stop latch.
 vstart_one start_one 0 {vdd}
 xbias_one 0 gate_one ibias_one vdda 0 bias
-xcore_one start_one 0 0 0 gate_one ibias_one started_one stopped_one crossed_one vdda 0 core_schematic
+xcore_one start_one 0 0 0 gate_one ibias_one started_one stopped_one crossed_one stop_first_one vdda 0 core_schematic
 vhold_one hold_one 0 dc 0.2 ac 1
 vsense_one xcore_one.ramp1 hold_one 0
 vrest_one xcore_one.ramp2 0 0.2
@@ -23,7 +23,7 @@ rone_3 xcore_one.xcomparator.g3 xcore_one.xcomparator.o3 1g noisy=0
 * RAMP2 WINDOW, REAL BIAS
 * Both latches set, so I2 flows into ramp2 and I1 into its dump path.
 xbias_two 0 gate_two ibias_two vdda 0 bias
-xcore_two 0 0 0 0 gate_two ibias_two started_two stopped_two crossed_two vdda 0 core_schematic
+xcore_two 0 0 0 0 gate_two ibias_two started_two stopped_two crossed_two stop_first_two vdda 0 core_schematic
 vhold_two hold_two 0 dc 0.2 ac 1
 vsense_two xcore_two.ramp2 hold_two 0
 vrest_two xcore_two.ramp1 0 0.2
@@ -41,7 +41,7 @@ rtwo_3 xcore_two.xcomparator.g3 xcore_two.xcomparator.o3 1g noisy=0
 vstart_three start_three 0 {vdd}
 vgate_three gate_three 0 dc 0.5 ac 1
 iload_three ibias_three 0 10u
-xcore_three start_three 0 0 0 gate_three ibias_three started_three stopped_three crossed_three vdda 0 core_schematic
+xcore_three start_three 0 0 0 gate_three ibias_three started_three stopped_three crossed_three stop_first_three vdda 0 core_schematic
 vhold_three hold_three 0 0.2
 vsense_three xcore_three.ramp1 hold_three 0
 vrest_three xcore_three.ramp2 0 0.2
@@ -55,7 +55,7 @@ rthree_3 xcore_three.xcomparator.g3 xcore_three.xcomparator.o3 1g noisy=0
 * RAMP2 WINDOW, IDEAL GATE
 vgate_four gate_four 0 dc 0.5 ac 1
 iload_four ibias_four 0 10u
-xcore_four 0 0 0 0 gate_four ibias_four started_four stopped_four crossed_four vdda 0 core_schematic
+xcore_four 0 0 0 0 gate_four ibias_four started_four stopped_four crossed_four stop_first_four vdda 0 core_schematic
 vhold_four hold_four 0 0.2
 vsense_four xcore_four.ramp2 hold_four 0
 vrest_four xcore_four.ramp1 0 0.2

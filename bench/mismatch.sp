@@ -26,7 +26,7 @@ Vstop stop_src 0 PWL(0 0 40.1n 0 40.15n {vdd} 42.1n {vdd} 42.15n 0 151.5n 0 151.
 Rstop stop_src stop 50
 
 * MACRO CORE
-XDUT start stop clear sleep_held started stopped crossed VDDA 0 figslope_analog
+XDUT start stop clear sleep_held started stopped crossed stop_first VDDA 0 figslope_analog
 Xstarted started 0 0 VPWR VPWR started_logic sky130_fd_sc_hd__buf_1
 Xstopped stopped 0 0 VPWR VPWR stopped_logic sky130_fd_sc_hd__buf_1
 Xcrossed crossed 0 0 VPWR VPWR crossed_logic sky130_fd_sc_hd__buf_1

@@ -51,7 +51,7 @@ Vstop stop_src 0 PWL(0 0
 Rstop stop_src stop 50
 
 * CORE AND BIAS
-XDUT start stop clear sleep_held source_gate ibias started stopped crossed VDDA 0 core
+XDUT start stop clear sleep_held source_gate ibias started stopped crossed stop_first VDDA 0 core
 Xbias sleep_held source_gate ibias VDDA 0 bias
 Cstarted started 0 2f
 Cstopped stopped 0 2f

@@ -19,7 +19,7 @@ Vstop stop_src 0 PULSE(0 {vdd} {t_start+dt} 50p 50p 2n 1u)
 Rstop stop_src stop 100
 
 * MACRO ANALOG
-XDUT start stop clear sleep_held started stopped crossed VDDA 0 analog_schematic
+XDUT start stop clear sleep_held started stopped crossed stop_first VDDA 0 analog_schematic
 Cl_started started 0 2f
 Cl_stopped stopped 0 2f
 Cl_crossed crossed 0 2f

@@ -9,7 +9,7 @@ bias with its real loads, from a supply ramp and from sleep release
 Rin pulse pulse_in 1k
 Xor pulse_in 0 0 0 vlogic vlogic sleep_held sky130_fd_sc_hd__or2_1
 Xbuf vlogic 0 0 vlogic vlogic clear sky130_fd_sc_hd__buf_2
-Xcore 0 0 clear sleep_held source_gate ibias started stopped crossed vcore 0 core_schematic
+Xcore 0 0 clear sleep_held source_gate ibias started stopped crossed stop_first vcore 0 core_schematic
 Xbias sleep_held source_gate ibias vbias 0 bias
 Cl_started started 0 2f
 Cl_stopped stopped 0 2f

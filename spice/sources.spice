@@ -51,7 +51,7 @@ XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=
 XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 .ends sources_latch
 
-.subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped ramp_reset VDDA VSSA
+.subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped stop_first ramp_reset VDDA VSSA
 
 * EDGE LATCHES
 * Identical cells with identical loads, so the start-to-stop skew is a constant.
@@ -61,6 +61,14 @@ Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
 
 Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=3 wp=6 $ about 40 fF of drawn wiring to the steering NAND
 Xstarted_b start_q started_b VDDA VSSA sources_inv wn=3 wp=6 $ load twin of stopped_b
+
+* ORDER ARBITER
+* Cross-coupled NANDs on start_q and stop_q: the first edge to arrive wins. Each latch output
+* sees one NAND input, so the start-to-stop skew stays a constant. stop_first rises when a stop
+* edge came before the start edge, as when clear falls between the two.
+Xstart_first_b start_q stop_first_b start_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
+Xstop_first_b stop_q start_first_b stop_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
+Xstop_first stop_first_b stop_first VDDA VSSA sources_inv
 
 * OUTPUT COPIES
 * The logic and the I2 steering hang on buffered copies, so the latch nodes carry the timed loads only.
