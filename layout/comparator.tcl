@@ -155,8 +155,10 @@ proc comparator_draw_tracks {} {
 # aligned. Each device is {name model w l nf strip_nets pad_nets}; tracks maps a net to its
 # track's height above y, under the net's name or name@key where one net takes two tracks in
 # a row. A strip whose track lies within its own height takes a via in place.
-# Returns the row's outline.
-proc comparator_row {x y gap devices tracks} {
+# A flipped row has its gate contacts on top. Returns the row's outline.
+set comparator_at [dict create]
+proc comparator_row {x y gap devices tracks {flip 0}} {
+    global comparator_at
     set left $x
     set top $y
     foreach device $devices {
@@ -166,6 +168,8 @@ proc comparator_row {x y gap devices tracks} {
         box $x $y $x $y
         getcell [dict get $kind cell]
         identify $name
+        if {$flip} { upsidedown }
+        dict set comparator_at $name [list $x $y $width $height]
         if {[string match *cap_mim* $model]} {
             foreach plate [dict get $kind plates] token $strip_nets {
                 lassign $plate px py
@@ -176,12 +180,14 @@ proc comparator_row {x y gap devices tracks} {
             if {[llength $strips] != [llength $strip_nets]} { error "comparator: $name has [llength $strips] strips" }
             foreach strip $strips token $strip_nets {
                 lassign $strip sx sy1 sy2
+                if {$flip} { lassign [list [expr {$height - $sy2}] [expr {$height - $sy1}]] sy1 sy2 }
                 comparator_stub [lindex [split $token @] 0] [expr {$x + $sx}] [expr {$y + $sy1}] [expr {$y + $sy2}] [expr {$y + [dict get $tracks $token]}]
             }
             set pads [dict get $kind pads]
             if {[llength $pads] != [llength $pad_nets]} { error "comparator: $name has [llength $pads] gate contacts" }
             foreach pad $pads token $pad_nets {
                 lassign $pad px py
+                if {$flip} { set py [expr {$height - $py}] }
                 comparator_stub [lindex [split $token @] 0] [expr {$x + $px}] [expr {$y + $py - 23}] [expr {$y + $py + 23}] [expr {$y + [dict get $tracks $token]}]
             }
         }
@@ -224,9 +230,11 @@ proc comparator_ring {type x1 y1 x2 y2} {
 }
 
 # A group is one row in one ring; the ring's side metal1 is tied to its net on that net's track.
-proc comparator_group {type net x y gap devices tracks} {
-    lassign [comparator_row $x $y $gap $devices $tracks] x1 y1 x2 y2
-    set ring [comparator_ring $type [expr {$x1 - 100}] [expr {$y1 - 100}] [expr {$x2 + 100}] [expr {$y2 + 100}]]
+# A floor puts the ring's lower edge there, for a row whose gates reach down past it.
+proc comparator_group {type net x y gap devices tracks {flip 0} {floor ""}} {
+    lassign [comparator_row $x $y $gap $devices $tracks $flip] x1 y1 x2 y2
+    set bottom [expr {$floor eq "" ? $y1 - 100 : $floor + 34}]
+    set ring [comparator_ring $type [expr {$x1 - 100}] $bottom [expr {$x2 + 100}] [expr {$y2 + 100}]]
     set tie [expr {$y + [dict get $tracks $net]}]
     via1 [expr {[lindex $ring 0] + 17}] $tie
     comparator_mark $net [expr {[lindex $ring 0] + 17}] $tie
@@ -238,13 +246,20 @@ proc comparator_above {floor tracks} {
     return [expr {$floor + 400 + 34 + 100 + 50 - [::tcl::mathfunc::min 0 {*}[dict values $tracks]]}]
 }
 
-# A metal3 lane joining tracks of one net at the heights ys
+# A metal3 lane joining tracks of one net at the heights ys. At a rail it drops to metal1
+# through its own vias, and no track is drawn there.
+set comparator_rails {}
 proc comparator_lane {net x ys} {
+    global comparator_rails
     set ys [lsort -integer $ys]
     paint_box metal3 [expr {$x - 30}] [expr {[lindex $ys 0] - 40}] [expr {$x + 30}] [expr {[lindex $ys end] + 40}]
     foreach y $ys {
         comparator_via2 $x $y
-        comparator_mark $net $x $y
+        if {$y in $comparator_rails} {
+            via1 $x $y
+        } else {
+            comparator_mark $net $x $y
+        }
     }
 }
 
@@ -273,174 +288,206 @@ proc comparator_chain_tracks {tracks name count top bottom} {
 }
 
 # BLOCK
+# Bottom band: load and gain resistors, then the second stage mirror with the switches and the
+# third stage NMOS. Middle band: input pair, storage capacitors in two rows, second stage pair
+# with its cascodes, the third stage capacitor and PMOS. Top band: bias mirror and the logic.
+proc comparator_center {name {offset ""}} {
+    global comparator_at
+    lassign [dict get $comparator_at $name] x y width height
+    if {$offset eq ""} { return [expr {$x + $width / 2}] }
+    return [expr {$x + $offset}]
+}
+
 proc draw_comparator {x0 y0} {
-    global comparator_tracks
+    global comparator_tracks comparator_geometry comparator_rails
     set comparator_tracks [dict create]
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     set cap sky130_fd_pr__cap_mim_m3_1
 
-    # SECOND STAGE MIRROR, SWITCHES AND THIRD STAGE NMOS
-    set tracks1 {d2a@g -150 sleep_held -250 az -350 g3@g -450
-        VSSA 300 o3 400 g3 500 g2a 600 g2b 700 out2 800 d2a 900
-}
-    set y1 [comparator_above [expr {$y0 + 120}] $tracks1]
-    set mirror [list xmmir $n 8 0.5 4 {VSSA d2a VSSA out2 VSSA} {d2a@g d2a@g d2a@g d2a@g}]
-    set switches [list \
-        [list xmout2_off $n 0.42 0.15 1 {out2 VSSA} {sleep_held}] \
-        [list xmaz1 $n 0.5 0.15 1 {d2a g2a} {az}] \
-        [list xmsleep1 $n 0.42 0.15 1 {g2a d2a} {sleep_held}] \
+    # RESISTORS
+    set tracksR {VSSA 200 s1a 300 s1b 300 d2a 200 out2 400}
+    set tracksR [comparator_chain_tracks $tracksR xrload1 4 2300 100]
+    set tracksR [comparator_chain_tracks $tracksR xrload2 4 2300 100]
+    set tracksR [comparator_chain_tracks $tracksR xrgain 20 2400 100]
+    set yb [comparator_above [expr {$y0 + 120}] {x -550}]
+    set ringR [comparator_group p VSSA [expr {$x0 + 300}] $yb 96 [list \
+        {*}[comparator_chain xrload1 6.5 VSSA s1a 4] {*}[comparator_chain xrload2 6.5 s1b VSSA 4] \
+        {*}[comparator_chain xrgain 7.5 d2a out2 20]] $tracksR]
+
+    # SECOND STAGE MIRROR AND SWITCHES, THIRD STAGE NMOS
+    set tracksA {d2a@g -150 g3@g -250 o3@g -350 sleep_held -450 az -550
+        d2a 200 VSSA 300 out2 400 g2a 500 g2b 600 g3 700 o3 800 x1 900}
+    set ringA [comparator_group p VSSA [expr {[lindex $ringR 2] + 534}] $yb 100 [list \
+        [list xmmir $n 8 0.5 4 {VSSA d2a VSSA out2 VSSA} {d2a@g d2a@g d2a@g d2a@g}] \
+        [list xmsleep1 $n 0.42 0.15 1 {d2a g2a} {sleep_held}] \
+        [list xmaz1 $n 0.5 0.15 1 {g2a d2a} {az}] \
         [list xmaz2 $n 0.5 0.15 1 {out2 g2b} {az}] \
         [list xmsleep2 $n 0.42 0.15 1 {g2b out2} {sleep_held}] \
-        [list xmo3_off $n 0.42 0.15 1 {VSSA o3} {sleep_held}] \
+        [list xmout2_off $n 0.42 0.15 1 {out2 VSSA} {sleep_held}] \
+        [list xmcs $n 2 0.5 1 {VSSA o3} {g3@g}] \
         [list xmaz3 $n 0.42 0.15 1 {o3 g3} {az}] \
         [list xmsleep3 $n 0.42 0.15 1 {g3 o3} {sleep_held}] \
-        [list xmcs $n 2 0.5 1 {o3 VSSA} {g3@g}]]
-    set ringA [comparator_group p VSSA [expr {$x0 + 300}] $y1 100 [list $mirror {*}$switches] $tracks1]
+        [list xmo3_off $n 0.42 0.15 1 {o3 VSSA} {sleep_held}] \
+        [list xmia1 $n 0.42 0.5 1 {x1 VSSA} {o3@g}]] $tracksA]
+    set topb [expr {max([lindex $ringR 3], [lindex $ringA 3])}]
 
-    # Gain resistor: 20 bars of 7.5 um from d2a to out2
-    set xE [expr {[lindex $ringA 2] + 400 + 134}]
-    set tracksE [comparator_chain_tracks $tracks1 xrgain 20 2500 -150]
-    set ringE [comparator_group p VSSA $xE $y1 96 [comparator_chain xrgain 7.5 d2a out2 20] $tracksE]
-    set top1 [expr {max([lindex $ringA 3], [lindex $ringE 3])}]
-
-    # INPUT PAIR, LOAD RESISTORS, SECOND STAGE PAIR AND CASCODES, STORAGE CAPACITORS
+    # INPUT PAIR
     # The pair's gate contacts alternate bottom and top, so each input takes one track below and
     # one above, nearest below for ramp1 and nearest above for ramp2: both routes have the same
     # stub and lane lengths.
-    set tracks2 {ramp1@b -150 ramp2@b -250 VSSA@g -350 g2a@b -450 g2b@b -550 s1a@c -650 s1b@c -750
-        g3@c -850 out2@c -950
-        VSSA 200 s1a 300 c2a 400 tail1 500 c2b 600 s1b 700 tail2 800
-        ramp2@t 1150 ramp1@t 1250 g2a@t 1350 g2b@t 1450 d2a 1550 out2 1650}
-    set y2 [comparator_above $top1 $tracks2]
-    set xC [expr {$x0 + 700}]
-    set ringC [comparator_group n tail1 $xC $y2 100 \
-        [list [list xmin $p 4 0.15 4 {s1a tail1 s1b tail1 s1a} {ramp1@b ramp2@t ramp2@b ramp1@t}]] $tracks2]
-    set xR [expr {[lindex $ringC 2] + 400 + 134}]
-    set tracksR [comparator_chain_tracks [comparator_chain_tracks $tracks2 xrload1 4 2250 100] xrload2 4 2250 100]
-    set ringR [comparator_group p VSSA $xR $y2 96 [list {*}[comparator_chain xrload1 6.5 VSSA s1a 4] \
-        {*}[comparator_chain xrload2 6.5 s1b VSSA 4]] $tracksR]
-    set xB [expr {[lindex $ringR 2] + 400 + 170}]
-    set ringB [comparator_group n tail2 $xB $y2 100 [list \
-        [list xmcas1 $p 8 0.5 2 {c2a d2a c2a} {VSSA@g VSSA@g}] \
-        [list xmin34 $p 4 0.15 4 {c2a tail2 c2b tail2 c2a} {g2a@b g2b@t g2b@b g2a@t}] \
-        [list xmcas2 $p 8 0.5 2 {c2b out2 c2b} {VSSA@g VSSA@g}]] $tracks2]
-    set xF [expr {max([lindex $ringB 2] + 400, $x0 + 5000)}]
-    set outlineF [comparator_row $xF $y2 400 [list \
-        [list xcstore1a $cap 4.45 4.45 1 {g2a@b s1a@c} {}] \
-        [list xcstore2a $cap 4.45 4.45 1 {g2b@b s1b@c} {}] \
-        [list xcc3 $cap 4 4 1 {g3@c out2@c} {}]] $tracks2]
-    set top2 [expr {max([lindex $ringC 3], [lindex $ringR 3], [lindex $ringB 3], [lindex $outlineF 3])}]
+    set tracksC {ramp1@b -150 ramp2@b -250 s1a 300 tail1 500 s1b 700 ramp2@t 1150 ramp1@t 1250}
+    set ym [comparator_above $topb {x -650}]
+    set ringC [comparator_group n tail1 [expr {$x0 + 700}] $ym 100 \
+        [list [list xmin $p 4 0.15 4 {s1a tail1 s1b tail1 s1a} {ramp1@b ramp2@t ramp2@b ramp1@t}]] $tracksC]
 
-    # BIAS MIRROR AND THIRD STAGE LOAD, STORAGE CAPACITORS
-    # Drains of the mirror from the left: tail1 tail2 ibias tail2 tail1
-    set tracks3 {ibias@g -150 g2b@d -450 s1b@d -550 g2a@d -650 s1a@d -750
-        VDDA 300 tail1 500 tail2 700 ibias 900 o3 1100}
-    set y3 [comparator_above $top2 $tracks3]
-    set ringD [comparator_group n VDDA [expr {$x0 + 300}] $y3 100 [list \
-        [list xmtail $p 10 1 10 {VDDA tail1 VDDA tail2 VDDA ibias VDDA tail2 VDDA tail1 VDDA} [lrepeat 10 ibias@g]] \
-        [list xmcs_load $p 6 1 2 {VDDA o3 VDDA} {ibias@g ibias@g}]] $tracks3]
-    set outlineG [comparator_row [expr {$x0 + 5200}] $y3 400 [list \
-        [list xcstore2b $cap 4.45 4.45 1 {g2b@d s1b@d} {}] \
-        [list xcstore1b $cap 4.45 4.45 1 {g2a@d s1a@d} {}]] $tracks3]
-    set top3 [expr {max([lindex $ringD 3], [lindex $outlineG 3])}]
+    # STORAGE CAPACITORS
+    # Plate tracks keep 1.34 um from the plates of other nets.
+    set xK [expr {[lindex $ringC 2] + 600}]
+    set tracksK1 {g2a -300 s1a@k -400 g2b -500 s1b@k -600}
+    set outlineK1 [comparator_row $xK $ym 400 [list \
+        [list xcstore1a $cap 4.45 4.45 1 {g2a s1a@k} {}] \
+        [list xcstore2a $cap 4.45 4.45 1 {g2b s1b@k} {}]] $tracksK1]
+    set tracksK2 {g2b@k -300 s1b@k2 -400 g2a@k -500 s1a@k2 -600}
+    set yK2 [expr {$ym + 970 + 1000}]
+    set outlineK2 [comparator_row $xK $yK2 400 [list \
+        [list xcstore2b $cap 4.45 4.45 1 {g2b@k s1b@k2} {}] \
+        [list xcstore1b $cap 4.45 4.45 1 {g2a@k s1a@k2} {}]] $tracksK2]
 
-    # CONTROL, OUTPUT AND ARM LOGIC
-    set tracks4 {o3@g -150 x1@g -250 x2@g -350 hold@g -450 armed@g -550 hold_az@g -650 az -750
-        sleep_held -850 azs_n@g -950 sleep_n@g -1050
-        VDDA 200 VSSA 300 x1 400 x2 500 crossed 600 hold 700 armed 800 azs_n 900 hold_az 1000
-        sleep_n 1100 onor 1200 hp 1300 hq 1400 cnor 1500 ibias 1600 g3 1700 o3 1800}
-    set y4 [comparator_above $top3 $tracks4]
-    set ringN [comparator_group p VSSA [expr {$x0 + 300}] $y4 100 [list \
-        [list xmc7 $n 0.42 0.15 1 {sleep_n VSSA} {sleep_held}] \
-        [list xmc5 $n 0.42 0.15 1 {hold_az VSSA} {azs_n@g}] \
-        [list xmc2 $n 0.42 0.15 1 {VSSA azs_n} {sleep_held}] \
-        [list xmc1 $n 0.42 0.15 1 {azs_n VSSA} {az}] \
-        [list xmh6 $n 0.42 0.15 1 {VSSA armed} {hold@g}] \
-        [list xmh5 $n 0.42 0.15 1 {armed VSSA} {hold_az@g}] \
-        [list xmh2 $n 0.42 0.15 1 {VSSA hold} {armed@g}] \
-        [list xmh1 $n 0.42 0.15 1 {hold VSSA} {x2@g}] \
-        [list xmo2 $n 0.65 0.15 1 {VSSA crossed} {hold@g}] \
-        [list xmo1 $n 0.65 0.15 1 {crossed VSSA} {x2@g}] \
-        [list xmib1 $n 0.42 0.15 1 {x2 VSSA} {x1@g}] \
-        [list xmia1 $n 0.42 0.5 1 {x1 VSSA} {o3@g}]] $tracks4]
-    set ringP [comparator_group n VDDA [expr {[lindex $ringN 2] + 570}] $y4 100 [list \
-        [list xmia2 $p 0.65 0.25 1 {x1 VDDA} {o3@g}] \
-        [list xmib2 $p 1 0.3 1 {x2 VDDA} {x1@g}] \
+    # SECOND STAGE PAIR AND CASCODES
+    set tracksB {VSSA@g -150 g2a -300 g2b -500 c2a 200 d2a 300 tail2 400 c2b 600 out2 700
+        g2a@t 1100 g2b@t 1200}
+    set ringB [comparator_group n tail2 [expr {[lindex $outlineK1 2] + 1000}] $ym 100 [list \
+        [list xmcas1 $p 4 0.5 4 {c2a d2a c2a d2a c2a} {VSSA@g VSSA@g VSSA@g VSSA@g}] \
+        [list xmin34 $p 4 0.15 4 {c2a tail2 c2b tail2 c2a} {g2a g2b@t g2b g2a@t}] \
+        [list xmcas2 $p 4 0.5 4 {c2b out2 c2b out2 c2b} {VSSA@g VSSA@g VSSA@g VSSA@g}]] $tracksB]
+
+    # THIRD STAGE
+    set xQ [expr {[lindex $ringB 2] + 900}]
+    set tracksQ {g3@c -300 out2@c -400}
+    set outlineQ [comparator_row $xQ $ym 400 [list [list xcc3 $cap 4 4 1 {g3@c out2@c} {}]] $tracksQ]
+    set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 VDDA 300 o3 400 g3 500 x1 600}
+    set yP [expr {[lindex $outlineQ 3] + 1000}]
+    set ringP3 [comparator_group n VDDA [expr {$xQ - 100}] $yP 100 [list \
         [list xmaz3p $p 0.42 0.3 1 {g3 o3} {azs_n@g}] \
-        [list xmo3 $p 2 0.15 1 {onor VDDA} {x2@g}] \
-        [list xmo4 $p 3 0.3 1 {crossed onor} {hold@g}] \
-        [list xmh3 $p 0.84 0.3 1 {hp VDDA} {x2@g}] \
-        [list xmh4 $p 0.84 0.3 1 {hold hp} {armed@g}] \
-        [list xmh7 $p 0.84 0.3 1 {hq VDDA} {hold_az@g}] \
-        [list xmh8 $p 0.84 0.3 1 {armed hq} {hold@g}] \
-        [list xmc3 $p 0.84 0.3 1 {cnor VDDA} {az}] \
-        [list xmc4 $p 0.84 0.3 1 {azs_n cnor} {sleep_held}] \
-        [list xmc6 $p 0.65 0.3 1 {hold_az VDDA} {azs_n@g}] \
-        [list xmc8 $p 0.65 0.3 1 {sleep_n VDDA} {sleep_held}] \
-        [list xmbias_off $p 1 0.3 1 {ibias VDDA} {sleep_n@g}]] $tracks4]
-    set top4 [lindex $ringP 3]
+        [list xmcs_load $p 6 1 2 {VDDA o3 VDDA} {ibias@g ibias@g}] \
+        [list xmia2 $p 0.65 0.25 1 {x1 VDDA} {o3@g}]] $tracksP]
+    set topm [expr {max([lindex $ringC 3], [lindex $outlineK2 3], [lindex $ringB 3], [lindex $ringP3 3])}]
 
+    # BIAS MIRROR
+    # Drains from the left: tail1 tail2 ibias tail2 tail1
+    set tracksD {ibias@g -150 VDDA 300 tail1 500 tail2 700 ibias 900}
+    set yt [comparator_above $topm $tracksD]
+    set ringD [comparator_group n VDDA [expr {$x0 + 300}] $yt 100 [list \
+        [list xmtail $p 10 1 10 {VDDA tail1 VDDA tail2 VDDA ibias VDDA tail2 VDDA tail1 VDDA} [lrepeat 10 ibias@g]]] $tracksD]
+
+    # LOGIC
+    # The NMOS row is flipped, so both rows bring their gates to the channel between them: the
+    # NMOS gates to its lower tracks, the PMOS gates to its upper ones, and the lanes join the two.
+    set gatesN {sleep_held 400 azs_n 500 az 600 hold 700 hold_az 800 armed 900 x2 1000 x1 1100}
+    set gatesL {sleep_n 1400 sleep_held 1500 azs_n 1600 az 1700 hold_az 1800 hold 1900 x2 2000 armed 2100 x1 2200}
+    set tracksN {VSSA -150 sleep_n -250 hold_az -350 azs_n -250 armed -350 hold -250 crossed -350 x2 -250}
+    dict for {net dy} $gatesN { dict set tracksN $net@n $dy }
+    set yN [comparator_above $topm {x -350}]
+    set xN [expr {[lindex $ringB 0] + 100}]
+    set ringN [comparator_group p VSSA $xN $yN 100 [list \
+        [list xmc7 $n 0.42 0.15 1 {sleep_n VSSA} {sleep_held@n}] \
+        [list xmc5 $n 0.42 0.15 1 {VSSA hold_az} {azs_n@n}] \
+        [list xmc2 $n 0.42 0.15 1 {VSSA azs_n} {sleep_held@n}] \
+        [list xmc1 $n 0.42 0.15 1 {azs_n VSSA} {az@n}] \
+        [list xmh6 $n 0.42 0.15 1 {VSSA armed} {hold@n}] \
+        [list xmh5 $n 0.42 0.15 1 {armed VSSA} {hold_az@n}] \
+        [list xmh2 $n 0.42 0.15 1 {VSSA hold} {armed@n}] \
+        [list xmh1 $n 0.42 0.15 1 {hold VSSA} {x2@n}] \
+        [list xmo2 $n 0.65 0.15 1 {VSSA crossed} {hold@n}] \
+        [list xmo1 $n 0.65 0.15 1 {crossed VSSA} {x2@n}] \
+        [list xmib1 $n 0.42 0.15 1 {x2 VSSA} {x1@n}]] $tracksN 1]
+    set floor [expr {$yN + 2300}]
+    set yL [expr {$floor + 234}]
+    set tracksL {cnor 850 hq 850 hp 850 onor 850 VDDA 950
+        sleep_n 1050 armed 1050 x2 1050 hold_az 1150 hold 1150 azs_n 1250 crossed 1250 ibias 1350}
+    dict for {net dy} $gatesL { dict set tracksL $net@l [expr {$yN + $dy - $yL}] }
+    set ringL [comparator_group n VDDA $xN $yL 100 [list \
+        [list xmbias_off $p 1 0.3 1 {ibias VDDA} {sleep_n@l}] \
+        [list xmc8 $p 0.65 0.3 1 {sleep_n VDDA} {sleep_held@l}] \
+        [list xmc6 $p 0.65 0.3 1 {hold_az VDDA} {azs_n@l}] \
+        [list xmc3 $p 0.84 0.3 1 {VDDA cnor} {az@l}] \
+        [list xmc4 $p 0.84 0.3 1 {cnor azs_n} {sleep_held@l}] \
+        [list xmh7 $p 0.84 0.3 1 {VDDA hq} {hold_az@l}] \
+        [list xmh8 $p 0.84 0.3 1 {hq armed} {hold@l}] \
+        [list xmh3 $p 0.84 0.3 1 {VDDA hp} {x2@l}] \
+        [list xmh4 $p 0.84 0.3 1 {hp hold} {armed@l}] \
+        [list xmo3 $p 2 0.15 1 {VDDA onor} {x2@l}] \
+        [list xmo4 $p 3 0.3 1 {onor crossed} {hold@l}] \
+        [list xmib2 $p 1 0.3 1 {VDDA x2} {x1@l}]] $tracksL 0 $floor]
     # RAILS
     set x1 $x0
-    set x2 [expr {max([lindex $ringE 2], [lindex $outlineF 2], [lindex $outlineG 2], [lindex $ringP 2]) + 300}]
-    set y5 [expr {$top4 + 500}]
+    set right [expr {$x0 + 11400}]
+    set x2 [expr {max($right, [lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 200}]
+    set y5 [expr {[lindex $ringL 3] + 500}]
     paint_box metal1 $x1 $y0 $x2 [expr {$y0 + 120}]
     paint_box metal1 $x1 [expr {$y5 - 120}] $x2 $y5
     set vssa [expr {$y0 + 60}]
     set vdda [expr {$y5 - 60}]
-    set port [expr {$y5 - 60}]
+    set port [expr {$y5 - 300}]
+    set comparator_rails [list $vssa $vdda]
 
     # LANES
-    # Switching nets climb on the left over the switches and the bias mirror, the storage nets
-    # between the second stage and the capacitors.
+    # Switching nets from the logic reach the switches by the right edge.
     set lanes [list \
-        ramp1 250 [list [expr {$y2 - 150}] [expr {$y2 + 1250}]] \
-        ramp2 450 [list [expr {$y2 - 250}] [expr {$y2 + 1150}]] \
-        x1 500 [list [expr {$y4 - 250}] [expr {$y4 + 400}]] \
-        x2 700 [list [expr {$y4 - 350}] [expr {$y4 + 500}]] \
-        hold 900 [list [expr {$y4 - 450}] [expr {$y4 + 700}]] \
-        armed 1100 [list [expr {$y4 - 550}] [expr {$y4 + 800}]] \
-        hold_az 1300 [list [expr {$y4 - 650}] [expr {$y4 + 1000}]] \
-        azs_n 1500 [list [expr {$y4 - 950}] [expr {$y4 + 900}]] \
-        tail1 1050 [list [expr {$y2 + 500}] [expr {$y3 + 500}]] \
-        az 1750 [list [expr {$y1 - 350}] [expr {$y4 - 750}] $port] \
-        sleep_held 1950 [list [expr {$y1 - 250}] [expr {$y4 - 850}] $port] \
-        sleep_n 2150 [list [expr {$y4 - 1050}] [expr {$y4 + 1100}]] \
-        ibias 2450 [list [expr {$y3 - 150}] [expr {$y3 + 900}] [expr {$y4 + 1600}] $port] \
-        tail2 2650 [list [expr {$y2 + 800}] [expr {$y3 + 700}]] \
-        crossed 2650 [list [expr {$y4 + 600}] $port] \
-        d2a 2900 [list [expr {$y1 + 900}] [expr {$y2 + 1550}]] \
-        g3 3100 [list [expr {$y1 - 450}] [expr {$y1 + 500}] [expr {$y2 - 850}] [expr {$y4 + 1700}]] \
-        o3 3300 [list [expr {$y1 + 400}] [expr {$y3 + 1100}] [expr {$y4 - 150}] [expr {$y4 + 1800}]] \
-        VDDA 3560 [list [expr {$y3 + 300}] [expr {$y4 + 200}] $vdda] \
-        VSSA 3760 [list $vssa [expr {$y1 + 300}] [expr {$y2 + 200}] [expr {$y2 - 350}] [expr {$y4 + 300}]] \
-        out2 4000 [list [expr {$y1 + 800}] [expr {$y2 + 1650}]] \
-        s1b 4200 [list [expr {$y2 + 700}] [expr {$y2 - 750}] [expr {$y3 - 550}]] \
-        s1a 4400 [list [expr {$y2 + 300}] [expr {$y2 - 650}] [expr {$y3 - 750}]] \
-        g2a 4600 [list [expr {$y1 + 600}] [expr {$y2 - 450}] [expr {$y2 + 1350}] [expr {$y3 - 650}]] \
-        g2b 4800 [list [expr {$y1 + 700}] [expr {$y2 - 550}] [expr {$y2 + 1450}] [expr {$y3 - 450}]] \
-        out2 8000 [list [expr {$y1 + 800}] [expr {$y2 - 950}]]]
+        ramp1 [expr {$x0 + 250}] [list [expr {$ym - 150}] [expr {$ym + 1250}]] \
+        ramp2 [expr {$x0 + 450}] [list [expr {$ym - 250}] [expr {$ym + 1150}]] \
+        s1a [expr {$x0 + 800}] [list [expr {$yb + 300}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
+        s1b [expr {$x0 + 1050}] [list [expr {$yb + 300}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
+        tail1 [expr {$x0 + 1250}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
+        VSSA [expr {$x0 + 1400}] [list $vssa [expr {$yb + 200}]] \
+        g2a [expr {$x0 + 5150}] [list [expr {$yb + 500}] [expr {$ym - 300}] [expr {$ym + 1100}] [expr {$yK2 - 500}]] \
+        g2b [expr {$x0 + 5350}] [list [expr {$yb + 600}] [expr {$ym - 500}] [expr {$ym + 1200}] [expr {$yK2 - 300}]] \
+        tail2 [expr {$x0 + 5550}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
+        VSSA [expr {$x0 + 5550}] [list $vssa [expr {$yb + 300}]] \
+        d2a [comparator_center xmmir 266] [list [expr {$yb - 150}] [expr {$yb + 200}]] \
+        VSSA [comparator_center xmcas1 100] [list [expr {$yb + 300}] [expr {$ym - 150}]] \
+        d2a [comparator_center xmcas1 400] [list [expr {$yb + 200}] [expr {$ym + 300}]] \
+        out2 [comparator_center xmcas2] [list [expr {$yb + 400}] [expr {$ym - 400}] [expr {$ym + 700}]] \
+        g3 [expr {$x0 + 8400}] [list [expr {$yb - 250}] [expr {$yb + 700}] [expr {$ym - 300}] [expr {$yP + 500}]] \
+        o3 [expr {$x0 + 8600}] [list [expr {$yb - 350}] [expr {$yb + 800}] [expr {$yP - 350}] [expr {$yP + 400}]] \
+        azs_n [comparator_center xmaz3p] [list [expr {$yP - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
+        ibias [comparator_center xmtail 1784] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
+        ibias [expr {$x0 + 9700}] [list [expr {$yP - 150}] [expr {$yL + 1350}]] \
+        VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
+        VDDA [expr {$x0 + 9500}] [list [expr {$yP + 300}] [expr {$yL + 950}] $vdda] \
+        x1 [expr {$right - 600}] [list [expr {$yb + 900}] [expr {$yP + 600}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
+        az [expr {$right - 400}] [list [expr {$yb - 550}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
+        sleep_held [expr {$right - 200}] [list [expr {$yb - 450}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
+        VSSA $right [list [expr {$yb + 300}] [expr {$yN - 150}]] \
+        sleep_n [comparator_center xmc7] [list [expr {$yN - 250}] [expr {$yN + 1400}] [expr {$yL + 1050}]] \
+        hold_az [comparator_center xmc5] [list [expr {$yN - 350}] [expr {$yN + 800}] [expr {$yN + 1800}] [expr {$yL + 1150}]] \
+        azs_n [comparator_center xmc1] [list [expr {$yN - 250}] [expr {$yN + 500}] [expr {$yN + 1600}] [expr {$yL + 1250}]] \
+        armed [comparator_center xmh5] [list [expr {$yN - 350}] [expr {$yN + 900}] [expr {$yN + 2100}] [expr {$yL + 1050}]] \
+        hold [comparator_center xmh1] [list [expr {$yN - 250}] [expr {$yN + 700}] [expr {$yN + 1900}] [expr {$yL + 1150}]] \
+        crossed [comparator_center xmo1] [list [expr {$yN - 350}] [expr {$yL + 1250}] $port] \
+        x2 [comparator_center xmib1] [list [expr {$yN - 250}] [expr {$yN + 1000}] [expr {$yN + 2000}] [expr {$yL + 1050}]]]
+    set top_ports [dict create]
     foreach {net x ys} $lanes {
-        comparator_lane $net [expr {$x0 + $x}] $ys
+        comparator_lane $net $x $ys
+        if {$port in $ys} { dict set top_ports $net $x }
     }
-    set mirror_x [expr {$x0 + 300 + 266}]
-    comparator_lane d2a $mirror_x [list [expr {$y1 - 150}] [expr {$y1 + 900}]]
-    foreach y [list $vssa $vdda] { via1 [expr {$x0 + ($y == $vssa ? 3760 : 3560)}] $y }
 
     # PORTS
-    # The inputs run on their tracks to the left edge; the top ports leave their lanes on metal2.
-    comparator_mark ramp1 $x1 [expr {$y2 - 150}]
-    comparator_mark ramp2 $x1 [expr {$y2 - 250}]
+    # The inputs run on their tracks to the left edge, the top ports leave their lanes on metal2.
+    comparator_mark ramp1 $x1 [expr {$ym - 150}]
+    comparator_mark ramp2 $x1 [expr {$ym - 250}]
     comparator_draw_tracks
-    set ports [dict create ramp1 [list [list $x1 [expr {$y2 - 150}] metal2]] ramp2 [list [list $x1 [expr {$y2 - 250}] metal2]]]
-    foreach {net x} {az 1750 sleep_held 1950 ibias 2450 crossed 2650} {
-        set x [expr {$x0 + $x}]
-        paint_box metal2 [expr {$x - 50}] [expr {$port - 50}] [expr {$x + 50}] $y5
-        dict set ports $net [list [list $x $y5 metal2]]
+    set result [dict create bbox [list $x1 $y0 $x2 $y5] \
+        ramp1 [list [list $x1 [expr {$ym - 150}] metal2]] ramp2 [list [list $x1 [expr {$ym - 250}] metal2]]]
+    foreach net {az sleep_held ibias crossed} {
+        set x [dict get $top_ports $net]
+        paint_box metal2 [expr {$x - 49}] [expr {$port - 40}] [expr {$x + 49}] $y5
+        dict set result $net [list [list $x $y5 metal2]]
     }
     set middle [expr {($x1 + $x2) / 2}]
-    dict set ports VDDA [list [list $middle $vdda metal1]]
-    dict set ports VSSA [list [list $middle $vssa metal1]]
-    return [dict create bbox [list $x1 $y0 $x2 $y5] {*}$ports]
+    dict set result VDDA [list [list $middle $vdda metal1]]
+    dict set result VSSA [list [list $middle $vssa metal1]]
+    set comparator_geometry [dict create R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yP $yP yt $yt yN $yN yL $yL]
+    return $result
 }
