@@ -152,7 +152,7 @@ proc comparator_draw_tracks {} {
 
 # ROWS
 # A row places its devices left to right from (x, y) with gap between bounding boxes, bottoms
-# aligned. Each device is {name model w l nf strip_nets pad_nets}; tracks maps a net to its
+# aligned. Each device is {name model w l nf strip_nets pad_nets ?mirrored?}; tracks maps a net to its
 # track's height above y, under the net's name or name@key where one net takes two tracks in
 # a row. A strip whose track lies within its own height takes a via in place.
 # A flipped row has its gate contacts on top. Returns the row's outline.
@@ -162,17 +162,19 @@ proc comparator_row {x y gap devices tracks {flip 0}} {
     set left $x
     set top $y
     foreach device $devices {
-        lassign $device name model w l nf strip_nets pad_nets
+        lassign $device name model w l nf strip_nets pad_nets mirrored
         set kind [comparator_kind $model $w $l $nf]
         lassign [dict get $kind size] width height
         box $x $y $x $y
         getcell [dict get $kind cell]
         identify $name
         if {$flip} { upsidedown }
+        if {$mirrored ne ""} { sideways }
         dict set comparator_at $name [list $x $y $width $height]
         if {[string match *cap_mim* $model]} {
             foreach plate [dict get $kind plates] token $strip_nets {
                 lassign $plate px py
+                if {$mirrored ne ""} { set px [expr {$width - $px}] }
                 comparator_plate [lindex [split $token @] 0] [expr {$x + $px}] [expr {$y + $py}] [expr {$y + [dict get $tracks $token]}]
             }
         } else {
@@ -306,39 +308,45 @@ proc draw_comparator {x0 y0} {
     set cap sky130_fd_pr__cap_mim_m3_1
 
     # RESISTORS
-    set tracksR {VSSA 200 s1a 300 s1b 300 d2a 200 out2 400}
-    set tracksR [comparator_chain_tracks $tracksR xrload1 4 2300 100]
-    set tracksR [comparator_chain_tracks $tracksR xrload2 4 2300 100]
-    set tracksR [comparator_chain_tracks $tracksR xrgain 20 2400 100]
-    set yb [comparator_above [expr {$y0 + 120}] {x -550}]
+    # The loads end at the left, next to the lanes of s1a and s1b. The gain resistor's ends rise
+    # to the second stage tracks.
+    set yb [expr {$y0 + 1054}]
+    set yA [expr {$yb + 618}]
+    set tracksR [list VSSA 200 s1a -150 s1b -250 d2a [expr {$yA + 200 - $yb}] out2 [expr {$yA + 400 - $yb}]]
+    set tracksR [comparator_chain_tracks $tracksR xrload1 4 1930 100]
+    set tracksR [comparator_chain_tracks $tracksR xrload2 4 1930 100]
+    set tracksR [comparator_chain_tracks $tracksR xrgain 20 2130 100]
     set ringR [comparator_group p VSSA [expr {$x0 + 300}] $yb 96 [list \
-        {*}[comparator_chain xrload1 6.5 VSSA s1a 4] {*}[comparator_chain xrload2 6.5 s1b VSSA 4] \
+        {*}[comparator_chain xrload1 6.5 s1a VSSA 4] {*}[comparator_chain xrload2 6.5 s1b VSSA 4] \
         {*}[comparator_chain xrgain 7.5 d2a out2 20]] $tracksR]
 
     # SECOND STAGE MIRROR AND SWITCHES, THIRD STAGE NMOS
+    # Aligned with the top of the resistors, under the second stage PMOS.
+    set xAB [expr {$x0 + 5950}]
     set tracksA {d2a@g -150 g3@g -250 o3@g -350 sleep_held -450 az -550
         d2a 200 VSSA 300 out2 400 g2a 500 g2b 600 g3 700 o3 800 x1 900}
-    set ringA [comparator_group p VSSA [expr {[lindex $ringR 2] + 534}] $yb 100 [list \
-        [list xmmir $n 8 0.5 4 {VSSA d2a VSSA out2 VSSA} {d2a@g d2a@g d2a@g d2a@g}] \
+    set ringA [comparator_group p VSSA $xAB $yA 100 [list \
         [list xmsleep1 $n 0.42 0.15 1 {d2a g2a} {sleep_held}] \
         [list xmaz1 $n 0.5 0.15 1 {g2a d2a} {az}] \
+        [list xmmir $n 8 0.5 4 {VSSA d2a VSSA out2 VSSA} {d2a@g d2a@g d2a@g d2a@g}] \
         [list xmaz2 $n 0.5 0.15 1 {out2 g2b} {az}] \
         [list xmsleep2 $n 0.42 0.15 1 {g2b out2} {sleep_held}] \
         [list xmout2_off $n 0.42 0.15 1 {out2 VSSA} {sleep_held}] \
-        [list xmcs $n 2 0.5 1 {VSSA o3} {g3@g}] \
-        [list xmaz3 $n 0.42 0.15 1 {o3 g3} {az}] \
-        [list xmsleep3 $n 0.42 0.15 1 {g3 o3} {sleep_held}] \
-        [list xmo3_off $n 0.42 0.15 1 {o3 VSSA} {sleep_held}] \
-        [list xmia1 $n 0.42 0.5 1 {x1 VSSA} {o3@g}]] $tracksA]
+        [list xmo3_off $n 0.42 0.15 1 {VSSA o3} {sleep_held}] \
+        [list xmsleep3 $n 0.42 0.15 1 {o3 g3} {sleep_held}] \
+        [list xmaz3 $n 0.42 0.15 1 {g3 o3} {az}] \
+        [list xmcs $n 2 0.5 1 {o3 VSSA} {g3@g}] \
+        [list xmia1 $n 0.42 0.5 1 {VSSA x1} {o3@g}]] $tracksA]
     set topb [expr {max([lindex $ringR 3], [lindex $ringA 3])}]
 
     # INPUT PAIR
     # The pair's gate contacts alternate bottom and top, so each input takes one track below and
     # one above, nearest below for ramp1 and nearest above for ramp2: both routes have the same
-    # stub and lane lengths.
+    # stub and lane lengths. The lanes of both inputs and both outputs are left of the pair, so
+    # every input track crosses the same ones.
     set tracksC {ramp1@b -150 ramp2@b -250 s1a 300 tail1 500 s1b 700 ramp2@t 1150 ramp1@t 1250}
     set ym [comparator_above $topb {x -650}]
-    set ringC [comparator_group n tail1 [expr {$x0 + 700}] $ym 100 \
+    set ringC [comparator_group n tail1 [expr {$x0 + 1100}] $ym 100 \
         [list [list xmin $p 4 0.15 4 {s1a tail1 s1b tail1 s1a} {ramp1@b ramp2@t ramp2@b ramp1@t}]] $tracksC]
 
     # STORAGE CAPACITORS
@@ -357,15 +365,16 @@ proc draw_comparator {x0 y0} {
     # SECOND STAGE PAIR AND CASCODES
     set tracksB {VSSA@g -150 g2a -300 g2b -500 c2a 200 d2a 300 tail2 400 c2b 600 out2 700
         g2a@t 1100 g2b@t 1200}
-    set ringB [comparator_group n tail2 [expr {[lindex $outlineK1 2] + 1000}] $ym 100 [list \
+    set ringB [comparator_group n tail2 $xAB $ym 100 [list \
         [list xmcas1 $p 4 0.5 4 {c2a d2a c2a d2a c2a} {VSSA@g VSSA@g VSSA@g VSSA@g}] \
         [list xmin34 $p 4 0.15 4 {c2a tail2 c2b tail2 c2a} {g2a g2b@t g2b g2a@t}] \
         [list xmcas2 $p 4 0.5 4 {c2b out2 c2b out2 c2b} {VSSA@g VSSA@g VSSA@g VSSA@g}]] $tracksB]
 
     # THIRD STAGE
-    set xQ [expr {[lindex $ringB 2] + 900}]
+    # The capacitor is mirrored, bottom plate towards the cascode.
+    set xQ [expr {[lindex $ringB 2] + 700}]
     set tracksQ {g3@c -300 out2@c -400}
-    set outlineQ [comparator_row $xQ $ym 400 [list [list xcc3 $cap 4 4 1 {g3@c out2@c} {}]] $tracksQ]
+    set outlineQ [comparator_row $xQ $ym 400 [list [list xcc3 $cap 4 4 1 {g3@c out2@c} {} mirrored]] $tracksQ]
     set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 VDDA 300 o3 400 g3 500 x1 600}
     set yP [expr {[lindex $outlineQ 3] + 1000}]
     set ringP3 [comparator_group n VDDA [expr {$xQ - 100}] $yP 100 [list \
@@ -422,8 +431,8 @@ proc draw_comparator {x0 y0} {
         [list xmib2 $p 1 0.3 1 {VDDA x2} {x1@l}]] $tracksL 0 $floor]
     # RAILS
     set x1 $x0
-    set right [expr {$x0 + 11400}]
-    set x2 [expr {max($right, [lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 200}]
+    set right [expr {max([lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 800}]
+    set x2 [expr {$right + 200}]
     set y5 [expr {[lindex $ringL 3] + 500}]
     paint_box metal1 $x1 $y0 $x2 [expr {$y0 + 120}]
     paint_box metal1 $x1 [expr {$y5 - 120}] $x2 $y5
@@ -435,31 +444,29 @@ proc draw_comparator {x0 y0} {
     # LANES
     # Switching nets from the logic reach the switches by the right edge.
     set lanes [list \
-        ramp1 [expr {$x0 + 250}] [list [expr {$ym - 150}] [expr {$ym + 1250}]] \
-        ramp2 [expr {$x0 + 450}] [list [expr {$ym - 250}] [expr {$ym + 1150}]] \
-        s1a [expr {$x0 + 800}] [list [expr {$yb + 300}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
-        s1b [expr {$x0 + 1050}] [list [expr {$yb + 300}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
-        tail1 [expr {$x0 + 1250}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
+        ramp1 [expr {$x0 + 150}] [list [expr {$ym - 150}] [expr {$ym + 1250}]] \
+        ramp2 [expr {$x0 + 350}] [list [expr {$ym - 250}] [expr {$ym + 1150}]] \
+        s1a [expr {$x0 + 550}] [list [expr {$yb - 150}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
+        s1b [expr {$x0 + 750}] [list [expr {$yb - 250}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
+        tail1 [expr {[lindex $ringC 2] + 100}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
         VSSA [expr {$x0 + 1400}] [list $vssa [expr {$yb + 200}]] \
-        g2a [expr {$x0 + 5150}] [list [expr {$yb + 500}] [expr {$ym - 300}] [expr {$ym + 1100}] [expr {$yK2 - 500}]] \
-        g2b [expr {$x0 + 5350}] [list [expr {$yb + 600}] [expr {$ym - 500}] [expr {$ym + 1200}] [expr {$yK2 - 300}]] \
-        tail2 [expr {$x0 + 5550}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
-        VSSA [expr {$x0 + 5550}] [list $vssa [expr {$yb + 300}]] \
-        d2a [comparator_center xmmir 266] [list [expr {$yb - 150}] [expr {$yb + 200}]] \
-        VSSA [comparator_center xmcas1 100] [list [expr {$yb + 300}] [expr {$ym - 150}]] \
-        d2a [comparator_center xmcas1 400] [list [expr {$yb + 200}] [expr {$ym + 300}]] \
-        out2 [comparator_center xmcas2] [list [expr {$yb + 400}] [expr {$ym - 400}] [expr {$ym + 700}]] \
-        g3 [expr {$x0 + 8400}] [list [expr {$yb - 250}] [expr {$yb + 700}] [expr {$ym - 300}] [expr {$yP + 500}]] \
-        o3 [expr {$x0 + 8600}] [list [expr {$yb - 350}] [expr {$yb + 800}] [expr {$yP - 350}] [expr {$yP + 400}]] \
-        azs_n [comparator_center xmaz3p] [list [expr {$yP - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
+        tail2 [expr {$xAB - 234}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
+        g2a [expr {$xAB + 100}] [list [expr {$yA + 500}] [expr {$ym - 300}] [expr {$ym + 1100}] [expr {$yK2 - 500}]] \
+        g2b [expr {$xAB + 300}] [list [expr {$yA + 600}] [expr {$ym - 500}] [expr {$ym + 1200}] [expr {$yK2 - 300}]] \
+        VSSA [expr {$xAB + 500}] [list $vssa [expr {$yA + 300}] [expr {$ym - 150}]] \
+        d2a [comparator_center xmmir 266] [list [expr {$yA - 150}] [expr {$yA + 200}] [expr {$ym + 300}]] \
+        out2 [comparator_center xmcas2] [list [expr {$yA + 400}] [expr {$ym - 400}] [expr {$ym + 700}]] \
+        g3 [comparator_center xmcs 108] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym - 300}] [expr {$yP + 500}]] \
+        o3 [comparator_center xmcs -92] [list [expr {$yA - 350}] [expr {$yA + 800}] [expr {$yP - 350}] [expr {$yP + 400}]] \
+        azs_n [comparator_center xmaz3p 324] [list [expr {$yP - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
         ibias [comparator_center xmtail 1784] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
-        ibias [expr {$x0 + 9700}] [list [expr {$yP - 150}] [expr {$yL + 1350}]] \
+        ibias [comparator_center xmcs_load 250] [list [expr {$yP - 150}] [expr {$yL + 1350}]] \
         VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
-        VDDA [expr {$x0 + 9500}] [list [expr {$yP + 300}] [expr {$yL + 950}] $vdda] \
-        x1 [expr {$right - 600}] [list [expr {$yb + 900}] [expr {$yP + 600}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
-        az [expr {$right - 400}] [list [expr {$yb - 550}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
-        sleep_held [expr {$right - 200}] [list [expr {$yb - 450}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
-        VSSA $right [list [expr {$yb + 300}] [expr {$yN - 150}]] \
+        VDDA [comparator_center xmcs_load 500] [list [expr {$yP + 300}] [expr {$yL + 950}] $vdda] \
+        x1 [expr {$right - 600}] [list [expr {$yA + 900}] [expr {$yP + 600}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
+        az [expr {$right - 400}] [list [expr {$yA - 550}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
+        sleep_held [expr {$right - 200}] [list [expr {$yA - 450}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
+        VSSA $right [list [expr {$yA + 300}] [expr {$yN - 150}]] \
         sleep_n [comparator_center xmc7] [list [expr {$yN - 250}] [expr {$yN + 1400}] [expr {$yL + 1050}]] \
         hold_az [comparator_center xmc5] [list [expr {$yN - 350}] [expr {$yN + 800}] [expr {$yN + 1800}] [expr {$yL + 1150}]] \
         azs_n [comparator_center xmc1] [list [expr {$yN - 250}] [expr {$yN + 500}] [expr {$yN + 1600}] [expr {$yL + 1250}]] \
@@ -488,6 +495,6 @@ proc draw_comparator {x0 y0} {
     set middle [expr {($x1 + $x2) / 2}]
     dict set result VDDA [list [list $middle $vdda metal1]]
     dict set result VSSA [list [list $middle $vssa metal1]]
-    set comparator_geometry [dict create R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yP $yP yt $yt yN $yN yL $yL]
+    set comparator_geometry [dict create xAB $xAB yA $yA R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yP $yP yt $yt yN $yN yL $yL]
     return $result
 }
