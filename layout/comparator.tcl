@@ -265,26 +265,28 @@ proc comparator_lane {net x ys} {
     }
 }
 
-# A resistor as count bars in series from one net to another. Inner nodes are named after the
-# resistor and take the tracks prefix@t above the bars or prefix@b below them.
-proc comparator_chain {name l from to count} {
+# A resistor as count bars in series from one net to another, which starts at the top of the
+# first bar when top is set. Inner nodes are named after the resistor and take the tracks
+# name_k@t above the bars or name_k@b below them.
+proc comparator_chain {name l from to count {top 0}} {
     set nodes [list $from]
-    for {set k 1} {$k < $count} {incr k} { lappend nodes ${name}_$k@[expr {$k % 2 ? "t" : "b"}] }
+    for {set k 1} {$k < $count} {incr k} { lappend nodes ${name}_$k@[expr {($k + $top) % 2 ? "t" : "b"}] }
     lappend nodes $to
     set devices {}
     for {set k 0} {$k < $count} {incr k} {
         set a [lindex $nodes $k]
         set b [lindex $nodes [expr {$k + 1}]]
-        set ends [expr {$k % 2 ? [list $b $a] : [list $a $b]}]
+        set ends [expr {($k + $top) % 2 ? [list $b $a] : [list $a $b]}]
         lappend devices [list $name.$k sky130_fd_pr__res_high_po 0.35 $l 1 $ends {}]
     }
     return $devices
 }
 
 # Tracks for the inner nodes of a chain
-proc comparator_chain_tracks {tracks name count top bottom} {
+proc comparator_chain_tracks {tracks name count above below {top 0}} {
     for {set k 1} {$k < $count} {incr k} {
-        dict set tracks ${name}_$k@[expr {$k % 2 ? "t" : "b"}] [expr {$k % 2 ? $top : $bottom}]
+        set up [expr {($k + $top) % 2}]
+        dict set tracks ${name}_$k@[expr {$up ? "t" : "b"}] [expr {$up ? $above : $below}]
     }
     return $tracks
 }
@@ -308,16 +310,16 @@ proc draw_comparator {x0 y0} {
     set cap sky130_fd_pr__cap_mim_m3_1
 
     # RESISTORS
-    # The loads end at the left, next to the lanes of s1a and s1b. The gain resistor's ends rise
-    # to the second stage tracks.
+    # The loads end on top at the left, next to the lanes of s1a and s1b. The gain resistor's ends
+    # rise to the second stage tracks.
     set yb [expr {$y0 + 1054}]
     set yA [expr {$yb + 618}]
-    set tracksR [list VSSA 200 s1a -150 s1b -250 d2a [expr {$yA + 200 - $yb}] out2 [expr {$yA + 400 - $yb}]]
-    set tracksR [comparator_chain_tracks $tracksR xrload1 4 1930 100]
-    set tracksR [comparator_chain_tracks $tracksR xrload2 4 1930 100]
+    set tracksR [list VSSA 200 s1a 1970 s1b 2070 d2a [expr {$yA + 200 - $yb}] out2 [expr {$yA + 400 - $yb}]]
+    set tracksR [comparator_chain_tracks $tracksR xrload1 5 1670 100]
+    set tracksR [comparator_chain_tracks $tracksR xrload2 5 1670 100 1]
     set tracksR [comparator_chain_tracks $tracksR xrgain 20 2130 100]
     set ringR [comparator_group p VSSA [expr {$x0 + 300}] $yb 96 [list \
-        {*}[comparator_chain xrload1 6.5 s1a VSSA 4] {*}[comparator_chain xrload2 6.5 s1b VSSA 4] \
+        {*}[comparator_chain xrload1 5.2 VSSA s1a 5] {*}[comparator_chain xrload2 5.2 s1b VSSA 5 1] \
         {*}[comparator_chain xrgain 7.5 d2a out2 20]] $tracksR]
 
     # SECOND STAGE MIRROR AND SWITCHES, THIRD STAGE NMOS
@@ -446,8 +448,8 @@ proc draw_comparator {x0 y0} {
     set lanes [list \
         ramp1 [expr {$x0 + 150}] [list [expr {$ym - 150}] [expr {$ym + 1250}]] \
         ramp2 [expr {$x0 + 350}] [list [expr {$ym - 250}] [expr {$ym + 1150}]] \
-        s1a [expr {$x0 + 550}] [list [expr {$yb - 150}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
-        s1b [expr {$x0 + 750}] [list [expr {$yb - 250}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
+        s1a [expr {$x0 + 550}] [list [expr {$yb + 1970}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
+        s1b [expr {$x0 + 750}] [list [expr {$yb + 2070}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
         tail1 [expr {[lindex $ringC 2] + 100}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
         VSSA [expr {$x0 + 1400}] [list $vssa [expr {$yb + 200}]] \
         tail2 [expr {$xAB - 234}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
@@ -482,6 +484,8 @@ proc draw_comparator {x0 y0} {
 
     # PORTS
     # The inputs run on their tracks to the left edge, the top ports leave their lanes on metal2.
+    # s1b's track spans the pair as s1a's does, so both cross every gate.
+    comparator_mark s1b [comparator_center xmin 449] [expr {$ym + 700}]
     comparator_mark ramp1 $x1 [expr {$ym - 150}]
     comparator_mark ramp2 $x1 [expr {$ym - 250}]
     comparator_draw_tracks
