@@ -326,7 +326,7 @@ proc draw_comparator {x0 y0} {
     # Aligned with the top of the resistors, under the second stage PMOS.
     set xAB [expr {$x0 + 5950}]
     set tracksA {d2a@g -150 g3@g -250 o3@g -350 sleep_held -450 az -550
-        d2a 200 VSSA 300 out2 400 g2a 500 g2b 600 g3 700 o3 800 x1 900}
+        d2a 200 VSSA 300 out2 400 g2a 500 g2b 600 g3 700 o3 900 x1 1000}
     set ringA [comparator_group p VSSA $xAB $yA 100 [list \
         [list xmsleep1 $n 0.42 0.15 1 {d2a g2a} {sleep_held}] \
         [list xmaz1 $n 0.5 0.15 1 {g2a d2a} {az}] \
@@ -334,11 +334,11 @@ proc draw_comparator {x0 y0} {
         [list xmaz2 $n 0.5 0.15 1 {out2 g2b} {az}] \
         [list xmsleep2 $n 0.42 0.15 1 {g2b out2} {sleep_held}] \
         [list xmout2_off $n 0.42 0.15 1 {out2 VSSA} {sleep_held}] \
+        [list xmia1 $n 0.42 0.5 1 {x1 VSSA} {o3@g}] \
         [list xmo3_off $n 0.42 0.15 1 {VSSA o3} {sleep_held}] \
         [list xmsleep3 $n 0.42 0.15 1 {o3 g3} {sleep_held}] \
         [list xmaz3 $n 0.42 0.15 1 {g3 o3} {az}] \
-        [list xmcs $n 2 0.5 1 {o3 VSSA} {g3@g}] \
-        [list xmia1 $n 0.42 0.5 1 {VSSA x1} {o3@g}]] $tracksA]
+        [list xmcs $n 2 0.5 1 {o3 VSSA} {g3@g}]] $tracksA]
     set topb [expr {max([lindex $ringR 3], [lindex $ringA 3])}]
 
     # INPUT PAIR
@@ -373,17 +373,20 @@ proc draw_comparator {x0 y0} {
         [list xmcas2 $p 4 0.5 4 {c2b out2 c2b out2 c2b} {VSSA@g VSSA@g VSSA@g VSSA@g}]] $tracksB]
 
     # THIRD STAGE
-    # The capacitor is mirrored, bottom plate towards the cascode.
-    set xQ [expr {[lindex $ringB 2] + 700}]
-    set tracksQ {g3@c -300 out2@c -400}
-    set outlineQ [comparator_row $xQ $ym 400 [list [list xcc3 $cap 4 4 1 {g3@c out2@c} {} mirrored]] $tracksQ]
-    set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 VDDA 300 o3 400 g3 500 x1 600}
-    set yP [expr {[lindex $outlineQ 3] + 1000}]
-    set ringP3 [comparator_group n VDDA [expr {$xQ - 100}] $yP 100 [list \
+    # The PMOS sit right of the second stage, over their NMOS, and the capacitor above them,
+    # mirrored so that its bottom plate is over the cascode. g3 and o3 climb far apart: their
+    # coupling is multiplied by the gain of the stage.
+    set xP [expr {[lindex $ringB 2] + 534}]
+    set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 x1 200 o3 300 VDDA 400 g3 600}
+    set ringP3 [comparator_group n VDDA $xP $ym 200 [list \
         [list xmaz3p $p 0.42 0.3 1 {g3 o3} {azs_n@g}] \
         [list xmcs_load $p 6 1 2 {VDDA o3 VDDA} {ibias@g ibias@g}] \
-        [list xmia2 $p 0.65 0.25 1 {x1 VDDA} {o3@g}]] $tracksP]
-    set topm [expr {max([lindex $ringC 3], [lindex $outlineK2 3], [lindex $ringB 3], [lindex $ringP3 3])}]
+        [list xmia2 $p 0.65 0.25 1 {VDDA x1} {o3@g}]] $tracksP]
+    set xQ [expr {[comparator_center xmcas2] - 52}]
+    set yQ [expr {$ym + 2000}]
+    set tracksQ {g3@c -300 out2@c -400}
+    set outlineQ [comparator_row $xQ $yQ 400 [list [list xcc3 $cap 4 4 1 {g3@c out2@c} {} mirrored]] $tracksQ]
+    set topm [expr {max([lindex $ringC 3], [lindex $outlineK2 3], [lindex $ringB 3], [lindex $ringP3 3], [lindex $outlineQ 3])}]
 
     # BIAS MIRROR
     # Drains from the left: tail1 tail2 ibias tail2 tail1
@@ -433,7 +436,7 @@ proc draw_comparator {x0 y0} {
         [list xmib2 $p 1 0.3 1 {VDDA x2} {x1@l}]] $tracksL 0 $floor]
     # RAILS
     set x1 $x0
-    set right [expr {max([lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 800}]
+    set right [expr {max([lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 1000}]
     set x2 [expr {$right + 200}]
     set y5 [expr {[lindex $ringL 3] + 500}]
     paint_box metal1 $x1 $y0 $x2 [expr {$y0 + 120}]
@@ -457,15 +460,15 @@ proc draw_comparator {x0 y0} {
         g2b [expr {$xAB + 300}] [list [expr {$yA + 600}] [expr {$ym - 500}] [expr {$ym + 1200}] [expr {$yK2 - 300}]] \
         VSSA [expr {$xAB + 500}] [list $vssa [expr {$yA + 300}] [expr {$ym - 150}]] \
         d2a [comparator_center xmmir 266] [list [expr {$yA - 150}] [expr {$yA + 200}] [expr {$ym + 300}]] \
-        out2 [comparator_center xmcas2] [list [expr {$yA + 400}] [expr {$ym - 400}] [expr {$ym + 700}]] \
-        g3 [comparator_center xmcs 108] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym - 300}] [expr {$yP + 500}]] \
-        o3 [comparator_center xmcs -92] [list [expr {$yA - 350}] [expr {$yA + 800}] [expr {$yP - 350}] [expr {$yP + 400}]] \
-        azs_n [comparator_center xmaz3p 324] [list [expr {$yP - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
+        out2 [comparator_center xmcas2] [list [expr {$yA + 400}] [expr {$ym + 700}] [expr {$yQ - 400}]] \
+        g3 [comparator_center xmcs_load -100] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym + 600}] [expr {$yQ - 300}]] \
+        o3 [expr {$xP - 300}] [list [expr {$yA - 350}] [expr {$yA + 900}] [expr {$ym - 350}] [expr {$ym + 300}]] \
+        azs_n [expr {$right - 800}] [list [expr {$ym - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
         ibias [comparator_center xmtail 1784] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
-        ibias [comparator_center xmcs_load 250] [list [expr {$yP - 150}] [expr {$yL + 1350}]] \
+        ibias [comparator_center xmcs_load 250] [list [expr {$ym - 150}] [expr {$yL + 1350}]] \
         VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
-        VDDA [comparator_center xmcs_load 500] [list [expr {$yP + 300}] [expr {$yL + 950}] $vdda] \
-        x1 [expr {$right - 600}] [list [expr {$yA + 900}] [expr {$yP + 600}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
+        VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 400}] [expr {$yL + 950}] $vdda] \
+        x1 [expr {$right - 600}] [list [expr {$yA + 1000}] [expr {$ym + 200}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
         az [expr {$right - 400}] [list [expr {$yA - 550}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
         sleep_held [expr {$right - 200}] [list [expr {$yA - 450}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
         VSSA $right [list [expr {$yA + 300}] [expr {$yN - 150}]] \
@@ -499,6 +502,6 @@ proc draw_comparator {x0 y0} {
     set middle [expr {($x1 + $x2) / 2}]
     dict set result VDDA [list [list $middle $vdda metal1]]
     dict set result VSSA [list [list $middle $vssa metal1]]
-    set comparator_geometry [dict create xAB $xAB yA $yA R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yP $yP yt $yt yN $yN yL $yL]
+    set comparator_geometry [dict create xAB $xAB yA $yA R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yQ $yQ yt $yt yN $yN yL $yL]
     return $result
 }
