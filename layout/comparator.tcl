@@ -312,7 +312,7 @@ proc draw_comparator {x0 y0} {
     # RESISTORS
     # The loads end on top at the left, next to the lanes of s1a and s1b. The gain resistor's ends
     # rise to the second stage tracks.
-    set yb [expr {$y0 + 1054}]
+    set yb [expr {$y0 + 1154}]
     set yA [expr {$yb + 618}]
     set tracksR [list VSSA 200 s1a 1970 s1b 2070 d2a [expr {$yA + 200 - $yb}] out2 [expr {$yA + 400 - $yb}]]
     set tracksR [comparator_chain_tracks $tracksR xrload1 5 1670 100]
@@ -325,7 +325,7 @@ proc draw_comparator {x0 y0} {
     # SECOND STAGE MIRROR AND SWITCHES, THIRD STAGE NMOS
     # Aligned with the top of the resistors, under the second stage PMOS.
     set xAB [expr {$x0 + 5950}]
-    set tracksA {d2a@g -150 g3@g -250 o3@g -350 sleep_held -450 az -550
+    set tracksA {d2a@g -150 g3@g -250 o3@g -350 sleep_held -550 az -650
         d2a 200 VSSA 300 out2 400 g2a 500 g2b 600 g3 700 o3 900 x1 1000}
     set ringA [comparator_group p VSSA $xAB $yA 100 [list \
         [list xmsleep1 $n 0.42 0.15 1 {d2a g2a} {sleep_held}] \
@@ -377,7 +377,7 @@ proc draw_comparator {x0 y0} {
     # mirrored so that its bottom plate is over the cascode. g3 and o3 climb far apart: their
     # coupling is multiplied by the gain of the stage.
     set xP [expr {[lindex $ringB 2] + 534}]
-    set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 x1 200 o3 300 VDDA 400 g3 600}
+    set tracksP {ibias@g -150 azs_n@g -250 o3@g -350 x1 200 o3 300 VDDA 500 g3 700}
     set ringP3 [comparator_group n VDDA $xP $ym 200 [list \
         [list xmaz3p $p 0.42 0.3 1 {g3 o3} {azs_n@g}] \
         [list xmcs_load $p 6 1 2 {VDDA o3 VDDA} {ibias@g ibias@g}] \
@@ -461,16 +461,16 @@ proc draw_comparator {x0 y0} {
         VSSA [expr {$xAB + 500}] [list $vssa [expr {$yA + 300}] [expr {$ym - 150}]] \
         d2a [comparator_center xmmir 266] [list [expr {$yA - 150}] [expr {$yA + 200}] [expr {$ym + 300}]] \
         out2 [comparator_center xmcas2] [list [expr {$yA + 400}] [expr {$ym + 700}] [expr {$yQ - 400}]] \
-        g3 [comparator_center xmcs_load -100] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym + 600}] [expr {$yQ - 300}]] \
+        g3 [comparator_center xmcs_load -100] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym + 700}] [expr {$yQ - 300}]] \
         o3 [expr {$xP - 300}] [list [expr {$yA - 350}] [expr {$yA + 900}] [expr {$ym - 350}] [expr {$ym + 300}]] \
         azs_n [expr {$right - 800}] [list [expr {$ym - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
         ibias [comparator_center xmtail 1784] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
         ibias [comparator_center xmcs_load 250] [list [expr {$ym - 150}] [expr {$yL + 1350}]] \
         VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
-        VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 400}] [expr {$yL + 950}] $vdda] \
+        VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 500}] [expr {$yL + 950}] $vdda] \
         x1 [expr {$right - 600}] [list [expr {$yA + 1000}] [expr {$ym + 200}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
-        az [expr {$right - 400}] [list [expr {$yA - 550}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
-        sleep_held [expr {$right - 200}] [list [expr {$yA - 450}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
+        az [expr {$right - 400}] [list [expr {$yA - 650}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
+        sleep_held [expr {$right - 200}] [list [expr {$yA - 550}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
         VSSA $right [list [expr {$yA + 300}] [expr {$yN - 150}]] \
         sleep_n [comparator_center xmc7] [list [expr {$yN - 250}] [expr {$yN + 1400}] [expr {$yL + 1050}]] \
         hold_az [comparator_center xmc5] [list [expr {$yN - 350}] [expr {$yN + 800}] [expr {$yN + 1800}] [expr {$yL + 1150}]] \
