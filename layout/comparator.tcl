@@ -345,15 +345,15 @@ proc draw_comparator {x0 y0} {
     # The pair's gate contacts alternate bottom and top, so each input takes one track below and
     # one above, nearest below for ramp1 and nearest above for ramp2: both routes have the same
     # stub and lane lengths. The lanes of both inputs and both outputs are left of the pair, so
-    # every input track crosses the same ones.
+    # every input track crosses the same ones, and 2 um apart.
     set tracksC {ramp1@b -150 ramp2@b -250 s1a 300 tail1 500 s1b 700 ramp2@t 1150 ramp1@t 1250}
     set ym [comparator_above $topb {x -650}]
-    set ringC [comparator_group n tail1 [expr {$x0 + 1100}] $ym 100 \
+    set ringC [comparator_group n tail1 [expr {$x0 + 1300}] $ym 100 \
         [list [list xmin $p 4 0.15 4 {s1a tail1 s1b tail1 s1a} {ramp1@b ramp2@t ramp2@b ramp1@t}]] $tracksC]
 
     # STORAGE CAPACITORS
     # Plate tracks keep 1.34 um from the plates of other nets.
-    set xK [expr {[lindex $ringC 2] + 600}]
+    set xK [expr {[lindex $ringC 2] + 400}]
     set tracksK1 {g2a -300 s1a@k -400 g2b -500 s1b@k -600}
     set outlineK1 [comparator_row $xK $ym 400 [list \
         [list xcstore1a $cap 4.45 4.45 1 {g2a s1a@k} {}] \
@@ -451,8 +451,8 @@ proc draw_comparator {x0 y0} {
     set lanes [list \
         ramp1 [expr {$x0 + 150}] [list [expr {$ym - 150}] [expr {$ym + 1250}]] \
         ramp2 [expr {$x0 + 350}] [list [expr {$ym - 250}] [expr {$ym + 1150}]] \
-        s1a [expr {$x0 + 550}] [list [expr {$yb + 1970}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
-        s1b [expr {$x0 + 750}] [list [expr {$yb + 2070}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
+        s1a [expr {$x0 + 750}] [list [expr {$yb + 1970}] [expr {$ym + 300}] [expr {$ym - 400}] [expr {$yK2 - 600}]] \
+        s1b [expr {$x0 + 950}] [list [expr {$yb + 2070}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
         tail1 [expr {[lindex $ringC 2] + 100}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
         VSSA [expr {$x0 + 1400}] [list $vssa [expr {$yb + 200}]] \
         tail2 [expr {$xAB - 234}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
@@ -464,7 +464,7 @@ proc draw_comparator {x0 y0} {
         g3 [comparator_center xmcs_load -100] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym + 700}] [expr {$yQ - 300}]] \
         o3 [expr {$xP - 300}] [list [expr {$yA - 350}] [expr {$yA + 900}] [expr {$ym - 350}] [expr {$ym + 300}]] \
         azs_n [expr {$right - 800}] [list [expr {$ym - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
-        ibias [comparator_center xmtail 1784] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
+        ibias [comparator_center xmtail 1226] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
         ibias [comparator_center xmcs_load 250] [list [expr {$ym - 150}] [expr {$yL + 1350}]] \
         VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
         VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 500}] [expr {$yL + 950}] $vdda] \
