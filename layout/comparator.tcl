@@ -1,8 +1,3 @@
-# The comparator drawn as one block of typed rows. Coordinates are Magic's internal units of 5 nm.
-# Every device is a kit generator cell without its own guard ring, and each row sits in one ring.
-# Diffusion strips rise on metal1 and gate contacts drop on metal1 to metal2 tracks typed per
-# row; nets that leave a row climb on metal3 risers at typed x.
-
 # DEVICE CELLS
 proc comparator_read {file} {
     set handle [open $file]
@@ -113,15 +108,6 @@ proc comparator_stub {net x y1 y2 y} {
     comparator_mark $net $x $y
 }
 
-# Metal3 from one track to another of the same net
-proc comparator_riser {net x y1 y2} {
-    paint_box metal3 [expr {$x - 30}] [expr {min($y1, $y2) - 40}] [expr {$x + 30}] [expr {max($y1, $y2) + 40}]
-    comparator_via2 $x $y1
-    comparator_via2 $x $y2
-    comparator_mark $net $x $y1
-    comparator_mark $net $x $y2
-}
-
 # A MIM plate down on metal4 to a track, through metal3
 proc comparator_plate {net x y1 y} {
     paint_box metal4 [expr {$x - 40}] [expr {$y - 50}] [expr {$x + 40}] [expr {$y1 + 10}]
@@ -151,6 +137,9 @@ proc comparator_draw_tracks {} {
 }
 
 # ROWS
+# Devices are the kit's generated cells without guard rings, one ring for each row. Diffusion
+# strips and gate contacts reach their net's metal2 track on metal1, and nets that leave a row
+# climb on metal3 lanes. Coordinates are Magic's internal units of 5 nm.
 # A row places its devices left to right from (x, y) with gap between bounding boxes, bottoms
 # aligned. Each device is {name model w l nf strip_nets pad_nets ?mirrored?}; tracks maps a net to its
 # track's height above y, under the net's name or name@key where one net takes two tracks in
@@ -167,7 +156,7 @@ proc comparator_row {x y gap devices tracks {flip 0}} {
         lassign [dict get $kind size] width height
         box $x $y $x $y
         getcell [dict get $kind cell]
-        identify $name
+        identify comparator.$name
         if {$flip} { upsidedown }
         if {$mirrored ne ""} { sideways }
         dict set comparator_at $name [list $x $y $width $height]
@@ -291,10 +280,7 @@ proc comparator_chain_tracks {tracks name count above below {top 0}} {
     return $tracks
 }
 
-# BLOCK
-# Bottom band: load and gain resistors, then the second stage mirror with the switches and the
-# third stage NMOS. Middle band: input pair, storage capacitors in two rows, second stage pair
-# with its cascodes, the third stage capacitor and PMOS. Top band: bias mirror and the logic.
+# The x of a placed device's centre, or of a point offset from its left edge
 proc comparator_center {name {offset ""}} {
     global comparator_at
     lassign [dict get $comparator_at $name] x y width height
@@ -302,8 +288,12 @@ proc comparator_center {name {offset ""}} {
     return [expr {$x + $offset}]
 }
 
+# BLOCK
+# Bottom band: load and gain resistors, then the second stage mirror with the switches and the
+# third stage NMOS. Middle band: input pair, storage capacitors in two rows, second stage pair
+# with its cascodes, the third stage PMOS and capacitor. Top band: bias mirror and the logic.
 proc draw_comparator {x0 y0} {
-    global comparator_tracks comparator_geometry comparator_rails
+    global comparator_tracks comparator_rails
     set comparator_tracks [dict create]
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
@@ -502,6 +492,5 @@ proc draw_comparator {x0 y0} {
     set middle [expr {($x1 + $x2) / 2}]
     dict set result VDDA [list [list $middle $vdda metal1]]
     dict set result VSSA [list [list $middle $vssa metal1]]
-    set comparator_geometry [dict create xAB $xAB yA $yA R $ringR A $ringA C $ringC K1 $outlineK1 K2 $outlineK2 B $ringB Q $outlineQ P3 $ringP3 D $ringD N $ringN L $ringL yb $yb ym $ym yK2 $yK2 yQ $yQ yt $yt yN $yN yL $yL]
     return $result
 }
