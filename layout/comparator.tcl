@@ -475,12 +475,13 @@ proc draw_comparator {x0 y0} {
         if {$port in $ys} { dict set top_ports $net $x }
     }
 
-    # PORTS
-    # The inputs run on their tracks to the left edge, the top ports leave their lanes on metal2.
     # s1b's track spans the pair as s1a's does, so both cross every gate.
     comparator_mark s1b [comparator_center xmin 449] [expr {$ym + 700}]
-    comparator_mark ramp1 $x1 [expr {$ym - 150}]
-    comparator_mark ramp2 $x1 [expr {$ym - 250}]
+
+    # PORTS
+    # The inputs run on their tracks to the left edge, the top ports leave their lanes on metal2.
+    comparator_mark ramp1 [expr {$x1 + 32}] [expr {$ym - 150}]
+    comparator_mark ramp2 [expr {$x1 + 32}] [expr {$ym - 250}]
     comparator_draw_tracks
     set result [dict create bbox [list $x1 $y0 $x2 $y5] \
         ramp1 [list [list $x1 [expr {$ym - 150}] metal2]] ramp2 [list [list $x1 [expr {$ym - 250}] metal2]]]
