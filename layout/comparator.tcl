@@ -380,55 +380,48 @@ proc draw_comparator {x0 y0} {
 
     # BIAS MIRROR
     # Drains from the left: tail1 tail2 ibias tail2 tail1
-    set tracksD {ibias@g -150 VDDA 300 tail1 500 tail2 700 ibias 900}
+    set tracksD {ibias@g -150 VDDA 300 tail1 500 ibias 700 tail2 900}
     set yt [comparator_above $topm $tracksD]
     set ringD [comparator_group n VDDA [expr {$x0 + 300}] $yt 100 [list \
         [list xmtail $p 10 1 10 {VDDA tail1 VDDA tail2 VDDA ibias VDDA tail2 VDDA tail1 VDDA} [lrepeat 10 ibias@g]]] $tracksD]
 
     # LOGIC
-    # The NMOS row is flipped, so both rows bring their gates to the channel between them: the
-    # NMOS gates to its lower tracks, the PMOS gates to its upper ones, and the lanes join the two.
-    set gatesN {sleep_held 400 azs_n 500 az 600 hold 700 hold_az 800 armed 900 x2 1000 x1 1100}
-    set gatesL {sleep_n 1400 sleep_held 1500 azs_n 1600 az 1700 hold_az 1800 hold 1900 x2 2000 armed 2100 x1 2200}
-    set tracksN {VSSA -150 sleep_n -250 hold_az -350 azs_n -250 armed -350 hold -250 crossed -350 x2 -250}
-    dict for {net dy} $gatesN { dict set tracksN $net@n $dy }
-    set yN [comparator_above $topm {x -350}]
-    set xN [expr {[lindex $ringB 0] + 100}]
-    set ringN [comparator_group p VSSA $xN $yN 100 [list \
-        [list xmc7 $n 0.42 0.15 1 {sleep_n VSSA} {sleep_held@n}] \
-        [list xmc5 $n 0.42 0.15 1 {VSSA hold_az} {azs_n@n}] \
-        [list xmc2 $n 0.42 0.15 1 {VSSA azs_n} {sleep_held@n}] \
-        [list xmc1 $n 0.42 0.15 1 {azs_n VSSA} {az@n}] \
-        [list xmh6 $n 0.42 0.15 1 {VSSA armed} {hold@n}] \
-        [list xmh5 $n 0.42 0.15 1 {armed VSSA} {hold_az@n}] \
-        [list xmh2 $n 0.42 0.15 1 {VSSA hold} {armed@n}] \
-        [list xmh1 $n 0.42 0.15 1 {hold VSSA} {x2@n}] \
-        [list xmo2 $n 0.65 0.15 1 {VSSA crossed} {hold@n}] \
-        [list xmo1 $n 0.65 0.15 1 {crossed VSSA} {x2@n}] \
-        [list xmib1 $n 0.42 0.15 1 {x2 VSSA} {x1@n}]] $tracksN 1]
-    set floor [expr {$yN + 2300}]
-    set yL [expr {$floor + 234}]
-    set tracksL {cnor 850 hq 850 hp 850 onor 850 VDDA 950
-        sleep_n 1050 armed 1050 x2 1050 hold_az 1150 hold 1150 azs_n 1250 crossed 1250 ibias 1350}
-    dict for {net dy} $gatesL { dict set tracksL $net@l [expr {$yN + $dy - $yL}] }
-    set ringL [comparator_group n VDDA $xN $yL 100 [list \
-        [list xmbias_off $p 1 0.3 1 {ibias VDDA} {sleep_n@l}] \
-        [list xmc8 $p 0.65 0.3 1 {sleep_n VDDA} {sleep_held@l}] \
-        [list xmc6 $p 0.65 0.3 1 {hold_az VDDA} {azs_n@l}] \
-        [list xmc3 $p 0.84 0.3 1 {VDDA cnor} {az@l}] \
-        [list xmc4 $p 0.84 0.3 1 {cnor azs_n} {sleep_held@l}] \
-        [list xmh7 $p 0.84 0.3 1 {VDDA hq} {hold_az@l}] \
-        [list xmh8 $p 0.84 0.3 1 {hq armed} {hold@l}] \
-        [list xmh3 $p 0.84 0.3 1 {VDDA hp} {x2@l}] \
-        [list xmh4 $p 0.84 0.3 1 {hp hold} {armed@l}] \
-        [list xmo3 $p 2 0.15 1 {VDDA onor} {x2@l}] \
-        [list xmo4 $p 3 0.3 1 {onor crossed} {hold@l}] \
-        [list xmib2 $p 1 0.3 1 {VDDA x2} {x1@l}]] $tracksL 0 $floor]
+    # One row, NMOS then PMOS, gates on shared tracks below and drains on shared tracks above.
+    set tracksN {sleep_held -150 az -250 azs_n@g -350 hold_az@g -450 hold@g -550 armed@g -650 x2@g -750
+        x1 -850 sleep_n@g -950 VSSA 300 VDDA 400 cnor 500 hq 500 hp 500 onor 500
+        sleep_n 600 hold_az 700 azs_n 800 armed 900 hold 1000 crossed 1100 x2 1200 ibias 1300}
+    set yN [comparator_above $topm $tracksN]
+    set ringN [comparator_group p VSSA [expr {[lindex $ringD 2] + 534}] $yN 60 [list \
+        [list xmc7 $n 0.42 0.15 1 {sleep_n VSSA} {sleep_held}] \
+        [list xmc5 $n 0.42 0.15 1 {VSSA hold_az} {azs_n@g}] \
+        [list xmc2 $n 0.42 0.15 1 {VSSA azs_n} {sleep_held}] \
+        [list xmc1 $n 0.42 0.15 1 {azs_n VSSA} {az}] \
+        [list xmh6 $n 0.42 0.15 1 {VSSA armed} {hold@g}] \
+        [list xmh5 $n 0.42 0.15 1 {armed VSSA} {hold_az@g}] \
+        [list xmh2 $n 0.42 0.15 1 {VSSA hold} {armed@g}] \
+        [list xmh1 $n 0.42 0.15 1 {hold VSSA} {x2@g}] \
+        [list xmo2 $n 0.65 0.15 1 {VSSA crossed} {hold@g}] \
+        [list xmo1 $n 0.65 0.15 1 {crossed VSSA} {x2@g}] \
+        [list xmib1 $n 0.42 0.15 1 {x2 VSSA} {x1}]] $tracksN]
+    set ringL [comparator_group n VDDA [expr {[lindex $ringN 2] + 570}] $yN 0 [list \
+        [list xmbias_off $p 1 0.3 1 {ibias VDDA} {sleep_n@g}] \
+        [list xmc8 $p 0.65 0.3 1 {sleep_n VDDA} {sleep_held}] \
+        [list xmc6 $p 0.65 0.3 1 {hold_az VDDA} {azs_n@g}] \
+        [list xmc3 $p 0.84 0.3 1 {VDDA cnor} {az}] \
+        [list xmc4 $p 0.84 0.3 1 {cnor azs_n} {sleep_held}] \
+        [list xmh7 $p 0.84 0.3 1 {VDDA hq} {hold_az@g}] \
+        [list xmh8 $p 0.84 0.3 1 {hq armed} {hold@g}] \
+        [list xmh3 $p 0.84 0.3 1 {VDDA hp} {x2@g}] \
+        [list xmh4 $p 0.84 0.3 1 {hp hold} {armed@g}] \
+        [list xmo3 $p 2 0.15 1 {VDDA onor} {x2@g}] \
+        [list xmo4 $p 3 0.3 1 {onor crossed} {hold@g}] \
+        [list xmib2 $p 1 0.3 1 {VDDA x2} {x1}]] $tracksN]
+
     # RAILS
     set x1 $x0
     set right [expr {max([lindex $ringA 2], [lindex $ringP3 2], [lindex $ringL 2]) + 1000}]
     set x2 [expr {$right + 200}]
-    set y5 [expr {[lindex $ringL 3] + 500}]
+    set y5 [expr {max([lindex $ringD 3], [lindex $ringN 3], [lindex $ringL 3]) + 500}]
     paint_box metal1 $x1 $y0 $x2 [expr {$y0 + 120}]
     paint_box metal1 $x1 [expr {$y5 - 120}] $x2 $y5
     set vssa [expr {$y0 + 60}]
@@ -445,7 +438,7 @@ proc draw_comparator {x0 y0} {
         s1b [expr {$x0 + 950}] [list [expr {$yb + 2070}] [expr {$ym + 700}] [expr {$ym - 600}] [expr {$yK2 - 400}]] \
         tail1 [expr {[lindex $ringC 2] + 100}] [list [expr {$ym + 500}] [expr {$yt + 500}]] \
         VSSA [expr {$x0 + 1400}] [list $vssa [expr {$yb + 200}]] \
-        tail2 [expr {$xAB - 234}] [list [expr {$ym + 400}] [expr {$yt + 700}]] \
+        tail2 [expr {$xAB - 350}] [list [expr {$ym + 400}] [expr {$yt + 900}]] \
         g2a [expr {$xAB + 100}] [list [expr {$yA + 500}] [expr {$ym - 300}] [expr {$ym + 1100}] [expr {$yK2 - 500}]] \
         g2b [expr {$xAB + 300}] [list [expr {$yA + 600}] [expr {$ym - 500}] [expr {$ym + 1200}] [expr {$yK2 - 300}]] \
         VSSA [expr {$xAB + 500}] [list $vssa [expr {$yA + 300}] [expr {$ym - 150}]] \
@@ -454,21 +447,22 @@ proc draw_comparator {x0 y0} {
         g3 [comparator_center xmcs_load -100] [list [expr {$yA - 250}] [expr {$yA + 700}] [expr {$ym + 700}] [expr {$yQ - 300}]] \
         o3 [expr {$xP - 300}] [list [expr {$yA - 350}] [expr {$yA + 900}] [expr {$ym - 350}] [expr {$ym + 300}]] \
         azs_n [expr {$right - 800}] [list [expr {$ym - 250}] [expr {$yN + 500}] [expr {$yN + 1600}]] \
-        ibias [comparator_center xmtail 1226] [list [expr {$yt - 150}] [expr {$yt + 900}] [expr {$yL + 1350}] $port] \
-        ibias [comparator_center xmcs_load 250] [list [expr {$ym - 150}] [expr {$yL + 1350}]] \
+        ibias [comparator_center xmtail 1226] [list [expr {$yt - 150}] [expr {$yt + 700}] [expr {$yN + 1300}] $port] \
+        ibias [comparator_center xmcs_load 250] [list [expr {$ym - 150}] [expr {$yN + 1300}]] \
         VDDA [expr {$x0 + 2400}] [list [expr {$yt + 300}] $vdda] \
-        VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 500}] [expr {$yL + 950}] $vdda] \
-        x1 [expr {$right - 600}] [list [expr {$yA + 1000}] [expr {$ym + 200}] [expr {$yN + 1100}] [expr {$yN + 2200}]] \
-        az [expr {$right - 400}] [list [expr {$yA - 650}] [expr {$yN + 600}] [expr {$yN + 1700}] $port] \
-        sleep_held [expr {$right - 200}] [list [expr {$yA - 550}] [expr {$yN + 400}] [expr {$yN + 1500}] $port] \
-        VSSA $right [list [expr {$yA + 300}] [expr {$yN - 150}]] \
-        sleep_n [comparator_center xmc7] [list [expr {$yN - 250}] [expr {$yN + 1400}] [expr {$yL + 1050}]] \
-        hold_az [comparator_center xmc5] [list [expr {$yN - 350}] [expr {$yN + 800}] [expr {$yN + 1800}] [expr {$yL + 1150}]] \
-        azs_n [comparator_center xmc1] [list [expr {$yN - 250}] [expr {$yN + 500}] [expr {$yN + 1600}] [expr {$yL + 1250}]] \
-        armed [comparator_center xmh5] [list [expr {$yN - 350}] [expr {$yN + 900}] [expr {$yN + 2100}] [expr {$yL + 1050}]] \
-        hold [comparator_center xmh1] [list [expr {$yN - 250}] [expr {$yN + 700}] [expr {$yN + 1900}] [expr {$yL + 1150}]] \
-        crossed [comparator_center xmo1] [list [expr {$yN - 350}] [expr {$yL + 1250}] $port] \
-        x2 [comparator_center xmib1] [list [expr {$yN - 250}] [expr {$yN + 1000}] [expr {$yN + 2000}] [expr {$yL + 1050}]]]
+        VDDA [comparator_center xmcs_load 500] [list [expr {$ym + 500}] [expr {$yN + 400}] $vdda] \
+        azs_n [expr {$right - 800}] [list [expr {$ym - 250}] [expr {$yN - 350}]] \
+        x1 [expr {$right - 600}] [list [expr {$yA + 1000}] [expr {$ym + 200}] [expr {$yN - 850}]] \
+        az [expr {$right - 400}] [list [expr {$yA - 650}] [expr {$yN - 250}] $port] \
+        sleep_held [expr {$right - 200}] [list [expr {$yA - 550}] [expr {$yN - 150}] $port] \
+        VSSA $right [list [expr {$yA + 300}] [expr {$yN + 300}]] \
+        sleep_n [comparator_center xmc7] [list [expr {$yN - 950}] [expr {$yN + 600}]] \
+        hold_az [comparator_center xmc5] [list [expr {$yN - 450}] [expr {$yN + 700}]] \
+        azs_n [comparator_center xmc1] [list [expr {$yN - 350}] [expr {$yN + 800}]] \
+        armed [comparator_center xmh5] [list [expr {$yN - 650}] [expr {$yN + 900}]] \
+        hold [comparator_center xmh1] [list [expr {$yN - 550}] [expr {$yN + 1000}]] \
+        crossed [comparator_center xmo1] [list [expr {$yN + 1100}] $port] \
+        x2 [comparator_center xmib1] [list [expr {$yN - 750}] [expr {$yN + 1200}]]]
     set top_ports [dict create]
     foreach {net x ys} $lanes {
         comparator_lane $net $x $ys
