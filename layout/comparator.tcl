@@ -386,7 +386,8 @@ proc draw_comparator {x0 y0} {
         [list xmtail $p 10 1 10 {VDDA tail1 VDDA tail2 VDDA ibias VDDA tail2 VDDA tail1 VDDA} [lrepeat 10 ibias@g]]] $tracksD]
 
     # LOGIC
-    # One row, NMOS then PMOS, gates on shared tracks below and drains on shared tracks above.
+    # One row, NMOS then PMOS mirrored about their boundary, so the output gates meet there. Gates
+    # are on shared tracks below and drains on shared tracks above.
     set tracksN {sleep_held -150 az -250 azs_n@g -350 hold_az@g -450 hold@g -550 armed@g -650 x2@g -750
         x1 -850 sleep_n@g -950 VSSA 300 VDDA 400 cnor 500 hq 500 hp 500 onor 500
         sleep_n 600 hold_az 700 azs_n 800 armed 900 hold 1000 crossed 1100 x2 1200 ibias 1300}
@@ -404,18 +405,18 @@ proc draw_comparator {x0 y0} {
         [list xmo1 $n 0.65 0.15 1 {crossed VSSA} {x2@g}] \
         [list xmib1 $n 0.42 0.15 1 {x2 VSSA} {x1}]] $tracksN]
     set ringL [comparator_group n VDDA [expr {[lindex $ringN 2] + 570}] $yN 0 [list \
-        [list xmbias_off $p 1 0.3 1 {ibias VDDA} {sleep_n@g}] \
-        [list xmc8 $p 0.65 0.3 1 {sleep_n VDDA} {sleep_held}] \
-        [list xmc6 $p 0.65 0.3 1 {hold_az VDDA} {azs_n@g}] \
-        [list xmc3 $p 0.84 0.3 1 {VDDA cnor} {az}] \
-        [list xmc4 $p 0.84 0.3 1 {cnor azs_n} {sleep_held}] \
-        [list xmh7 $p 0.84 0.3 1 {VDDA hq} {hold_az@g}] \
-        [list xmh8 $p 0.84 0.3 1 {hq armed} {hold@g}] \
-        [list xmh3 $p 0.84 0.3 1 {VDDA hp} {x2@g}] \
-        [list xmh4 $p 0.84 0.3 1 {hp hold} {armed@g}] \
-        [list xmo3 $p 2 0.15 1 {VDDA onor} {x2@g}] \
-        [list xmo4 $p 3 0.3 1 {onor crossed} {hold@g}] \
-        [list xmib2 $p 1 0.3 1 {VDDA x2} {x1}]] $tracksN]
+        [list xmib2 $p 1 0.3 1 {x2 VDDA} {x1}] \
+        [list xmo4 $p 3 0.3 1 {crossed onor} {hold@g}] \
+        [list xmo3 $p 2 0.15 1 {onor VDDA} {x2@g}] \
+        [list xmh4 $p 0.84 0.3 1 {hold hp} {armed@g}] \
+        [list xmh3 $p 0.84 0.3 1 {hp VDDA} {x2@g}] \
+        [list xmh8 $p 0.84 0.3 1 {armed hq} {hold@g}] \
+        [list xmh7 $p 0.84 0.3 1 {hq VDDA} {hold_az@g}] \
+        [list xmc4 $p 0.84 0.3 1 {azs_n cnor} {sleep_held}] \
+        [list xmc3 $p 0.84 0.3 1 {cnor VDDA} {az}] \
+        [list xmc6 $p 0.65 0.3 1 {VDDA hold_az} {azs_n@g}] \
+        [list xmc8 $p 0.65 0.3 1 {VDDA sleep_n} {sleep_held}] \
+        [list xmbias_off $p 1 0.3 1 {VDDA ibias} {sleep_n@g}]] $tracksN]
 
     # RAILS
     set x1 $x0
