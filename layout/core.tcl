@@ -87,54 +87,14 @@ set cells [read_cells [lmap block {sources caparray resetsw comparator core} { s
 set devices [dict create]
 flatten core "" [dict get $cells core ports] {}
 
-# FLOORPLAN
-# Rows from the bottom. Every terminal of a row rises to the channel of tracks above it: drains,
-# sources and wells on metal1, gates and resistor ends on metal3, MIM plates on metal4. Nets that
-# reach more than one row meet on metal1 spines right of the rows.
-# DUMMY is a source unit with every terminal on VDDA.
-set rows {
-    {ARRAY Xresetsw/XM1 Xsources/XMRD Xsources/XMRU Xsources/XR1 Xcomparator/xmin1a
-     Xcomparator/xmin2a Xcomparator/xmin2b Xcomparator/xmin1b Xsources/XR2 Xsources/XP*
-     Xresetsw/XM2_* Xsources/Xreset/*}
-    {DUMMY Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7
-     Xsources/XU8 Xsources/XU4 DUMMY Xsources/XD1 Xsources/XMDD Xsources/XMDU Xsources/XTN
-     Xsources/XTP Xsources/Xon1/* Xsources/Xon1_b/* Xsources/XD2 Xsources/XW1 Xsources/XW2
-     Xsources/Xon1_twin/* Xsources/Xreset_twin/* Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
-    {Xcomparator/xmtail1 Xcomparator/xrload1 Xcomparator/xrload2 Xcomparator/xmbias
-     Xcomparator/xmbias_off Xcomparator/xmh*}
-    {Xcomparator/xcstore1a Xcomparator/xcstore2a Xcomparator/xcstore2b Xcomparator/xcstore1b
-     Xcomparator/xmtail2 Xcomparator/xmin3 Xcomparator/xmin4 Xcomparator/xmaz1 Xcomparator/xmsleep1
-     Xcomparator/xmaz2 Xcomparator/xmsleep2 Xcomparator/xmcas1 Xcomparator/xmcas2 Xcomparator/xmmir1
-     Xcomparator/xmmir2 Xcomparator/xrgain Xcomparator/xmout2_off Xcomparator/xcc3 Xcomparator/xmaz3
-     Xcomparator/xmaz3p Xcomparator/xmsleep3 Xcomparator/xmcs Xcomparator/xmcs_load
-     Xcomparator/xmo3_off Xcomparator/xmia*}
-    {Xcomparator/xmib* Xcomparator/xmo* Xcomparator/*}
-    {Xsources/Xstart_latch/*}
-    {Xsources/Xstop_latch/*}
-    {Xsources/*}
+# The comparator draws its own devices.
+foreach name [dict keys $devices] {
+    if {[string match Xcomparator/* $name]} { dict unset devices $name }
 }
-
-# The lowest tracks of a channel. ramp1 runs next to the devices with VSSA above it, away from the
-# reset and steering tracks: 1.75 fF from ramp_reset to ramp1 stepped ramp1 down 17 mV as the reset
-# opened, where ramp2 with eight times the capacitance saw 1 mV.
-set first_tracks {ramp1 VSSA ramp2}
-
-# The comparator's high-impedance nodes take the next tracks, with VDDA and an empty pitch between
-# them and the switching nets, and their spines keep quiet_spacing (6 um) from other spines.
-# Latch-output spines 1.9 um from s1a and s1b put 6 fF on each, and the start and stop edges
-# kicked the first stage 70 mV apart.
-set quiet_nets {Xcomparator/s1a Xcomparator/s1b Xcomparator/tail1 Xcomparator/g2a Xcomparator/g2b
-    Xcomparator/c2a Xcomparator/c2b Xcomparator/d2a Xcomparator/out2 Xcomparator/tail2
-    Xcomparator/g3 ibias}
-set quiet_spacing 1200
-
-# Resistors longer than this are drawn as segments in series.
-set segment_um 50
-set gap 300
-set track_pitch 100
+set comparator_file $root/layout/comparator.tcl
+set with_comparator [expr {[file exists $comparator_file] && ![info exists ::env(CORE_WITHOUT_COMPARATOR)]}]
 
 # DEVICE CELLS
-# One generated cell for each kind of device. Its terminals are read back from the written cell.
 cd $work/cells
 snap internal
 load core -force
@@ -150,7 +110,7 @@ proc rects {file} {
             dict lappend found $layer [list $x1 $y1 $x2 $y2]
         }
         if {[regexp {FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict set found bbox [list $x1 $y1 $x2 $y2]
+            dict set found fixed [list $x1 $y1 $x2 $y2]
         }
     }
     close $handle
@@ -180,7 +140,8 @@ proc bounds {list} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# Terminals as {role x y layer}: the point where a stub starts, in the cell's own coordinates.
+# Terminals as {role x y layer pad}, in the cell's own coordinates. Drain and source stubs leave
+# the end of their stripe away from the gate contact, a ring from its edge on the same side.
 proc terminals {kind found} {
     set viali [layers $found viali]
     set result {}
@@ -197,18 +158,10 @@ proc terminals {kind found} {
             if {$y2 - $y1 > 100} { error "gate contacts on both sides of a device" }
             lappend result [list g [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] metal3 [list $x1 $y1 $x2 $y2]]
             set ring [lmap r $viali { if {[inside $r [layers $found {nsubdiffcont psubdiffcont}]] && [lindex $r 0] < 0} { set r } else continue }]
-            lassign [bounds $ring] x1 y1 x2 y2
-            lappend result [list b [expr {($x1 + $x2) / 2}] $y2 metal1]
-        }
-        res {
-            set ends [lsort -integer -index 1 [lmap r $viali { if {[inside $r [layers $found xpolycontact]]} { set r } else continue }]]
-            lassign [lindex $ends 0] x1 y1 x2 y2
-            lappend result [list b [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] metal3 [list $x1 $y1 $x2 $y2]]
-            lassign [lindex $ends 1] x1 y1 x2 y2
-            lappend result [list a [expr {($x1 + $x2) / 2}] $y2 metal1]
-            set ring [lmap r $viali { if {[inside $r [layers $found psubdiffcont]] && [lindex $r 0] < 0} { set r } else continue }]
-            lassign [bounds $ring] x1 y1 x2 y2
-            lappend result [list body [expr {($x1 + $x2) / 2}] $y2 metal1]
+            if {$ring ne {}} {
+                lassign [bounds $ring] x1 y1 x2 y2
+                lappend result [list b [expr {($x1 + $x2) / 2}] $y2 metal1]
+            }
         }
         mim {
             lassign [bounds [layers $found mimcapcontact]] x1 y1 x2 y2
@@ -228,19 +181,19 @@ proc fingers {w} {
     return $nf
 }
 
-# Generated once per kind, placed by copy. Returns {cell terminals bbox}.
+# Generated once per kind, placed by copy. Returns {cell terminals outline reference}: the outline
+# is the drawn extent and the reference the corner that getcell puts on the box, both in the
+# cell's own coordinates.
 set kinds [dict create]
-proc kind {model w l} {
+proc kind {model w l {guard 1}} {
     global kinds
-    set key [list $model $w $l]
+    set key [list $model $w $l $guard]
     if {[dict exists $kinds $key]} { return [dict get $kinds $key] }
-    box -100000 -100000 -100000 -100000
+    box 0 0 0 0
     set name T[dict size $kinds]
     switch -glob $model {
         *fet* {
-            set nf [fingers $w]
-            set finger [expr {double($w) / $nf}]
-            magic::gencell sky130::$model $name w $finger l $l nf $nf guard 1 topc 0 botc 1 viagl 100
+            magic::gencell sky130::$model $name w $w l $l nf 1 guard $guard topc 0 botc 1 viagl 100
             set type mos
         }
         *res_high_po* {
@@ -254,16 +207,16 @@ proc kind {model w l} {
     }
     select cell $name
     set cell [instance list celldef $name]
-    set outline [box values]
-    lassign $outline ox oy
     delete
     writeall force $cell
     set found [rects $cell.mag]
-    lassign [dict get $found bbox] fx fy
-    # place at (x, y) puts the cell's fixed box corner there; outline is then offset by (ox+100000, oy+100000)
-    set result [list $cell [terminals $type $found] \
-        [list [expr {$ox + 100000}] [expr {$oy + 100000}] [expr {[lindex $outline 2] + 100000}] [expr {[lindex $outline 3] + 100000}]] \
-        [list $fx $fy]]
+    set drawn {}
+    dict for {layer list} $found {
+        if {$layer ni {checkpaint fixed}} { lappend drawn {*}$list }
+    }
+    set outline [bounds $drawn]
+    set reference [expr {[dict exists $found fixed] ? [dict get $found fixed] : $outline}]
+    set result [list $cell [terminals $type $found] $outline $reference]
     dict set kinds $key $result
     return $result
 }
@@ -274,208 +227,9 @@ proc place {cell x y name} {
     identify $name
 }
 
-# CAPACITOR ARRAY
-# 5 x 5 units on one metal3 plane at VSSA. C1 is the centre unit and C2 the eight around it; the
-# outer ring is dummies with both plates on VSSA. The plates' straps run in the gaps between the
-# rows of units, ramp2 out to the left and ramp1 out to the right.
-set pitch_x 2304
-set pitch_y 2000
-set ballast_width 3550
 proc paint_box {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     paint $layer
-}
-
-proc draw_array {x0 y0} {
-    global pitch_x pitch_y ballast_width
-    lassign [kind sky130_fd_pr__cap_mim_m3_1 8.66 8.66] cell terms outline fixed
-    set top [expr {$y0 + 4 * $pitch_y + 1812}]
-    set right [expr {$x0 + 4 * $pitch_x + 2104}]
-    for {set i 0} {$i < 5} {incr i} {
-        for {set j 0} {$j < 5} {incr j} {
-            set px [expr {$x0 + $j * $pitch_x}]
-            set py [expr {$y0 + $i * $pitch_y}]
-            place $cell $px $py C_${i}_$j
-            set ox($i,$j) [expr {$px + 1052 - 146}]
-            set oy($i,$j) [expr {$py + 906}]
-            if {$i == 0 || $i == 4 || $j == 0 || $j == 4} {
-                paint_box metal4 [expr {$px + 1052 + 600}] [expr {$py + 706}] [expr {$px + 1052 + 1000}] [expr {$py + 1106}]
-            }
-        }
-    }
-    paint_box metal3 $x0 $y0 $right $top
-
-    # ramp2
-    set left [expr {$x0 - 400}]
-    foreach {i j dir} {1 1 up 1 2 up 1 3 up 2 1 down 2 3 down 3 1 up 3 2 up 3 3 up} {
-        set x $ox($i,$j)
-        if {$dir eq "up"} {
-            paint_box metal4 [expr {$x - 40}] [expr {$oy($i,$j) + 800}] [expr {$x + 40}] [expr {$oy($i,$j) + 1030}]
-        } else {
-            paint_box metal4 [expr {$x - 40}] [expr {$oy($i,$j) - 1030}] [expr {$x + 40}] [expr {$oy($i,$j) - 800}]
-        }
-    }
-    foreach gap {1 3} {
-        set y [expr {$oy($gap,0) + 1000}]
-        paint_box metal4 $left [expr {$y - 30}] [expr {$ox($gap,3) + 40}] [expr {$y + 30}]
-    }
-    paint_box metal4 $left [expr {$oy(1,0) + 970}] [expr {$left + 60}] $top
-
-    # Ballast: ramp2's vertical widened over a VSSA plate of metal3, so ramp2's wiring carries eight
-    # times ramp1's (set from the extracted core's capacitance on the two nets).
-    paint_box metal4 [expr {$left - $ballast_width}] $y0 [expr {$left + 60}] $top
-    paint_box metal3 [expr {$left - $ballast_width - 100}] $y0 $x0 $top
-
-    # ramp1
-    set x $ox(2,2)
-    paint_box metal4 [expr {$x - 40}] [expr {$oy(2,2) + 800}] [expr {$x + 40}] [expr {$oy(2,2) + 1030}]
-    set y [expr {$oy(2,2) + 1000}]
-    paint_box metal4 [expr {$x - 40}] [expr {$y - 30}] [expr {$right + 400}] [expr {$y + 30}]
-    paint_box metal4 [expr {$right + 340}] [expr {$y - 30}] [expr {$right + 400}] $top
-
-    # VSSA from the strip of the top middle dummy
-    set strip [expr {$ox(4,2) + 146 + 1000}]
-    paint_box metal4 [expr {$strip - 40}] [expr {$oy(4,2) + 800}] [expr {$strip + 40}] $top
-
-    return [list [list [expr {$left - $ballast_width - 100}] $y0 [expr {$right + 400}] $top] \
-        [list [list ramp2 [expr {$left + 30}] $top metal4] [list ramp1 [expr {$right + 370}] $top metal4] [list VSSA $strip $top metal4]]]
-}
-
-# PLACEMENT
-# placement.txt lists each piece's outline in um, for finding a device in the drawing.
-set placement [open $work/placement.txt w]
-set placed [dict create]
-set row_y 0
-set row_right 0
-set channels {}
-foreach row $rows {
-    set items {}
-    foreach entry $row {
-        if {$entry in {ARRAY DUMMY}} {
-            lappend items $entry
-            if {$entry eq "ARRAY"} {
-                foreach name [dict keys $devices] {
-                    if {[string match Xcaparray/* $name]} { dict set placed $name 1 }
-                }
-            }
-            continue
-        }
-        set hits 0
-        foreach name [dict keys $devices] {
-            if {[string match $entry $name] && ![dict exists $placed $name]} {
-                lappend items $name
-                dict set placed $name 1
-                incr hits
-            }
-        }
-        if {$hits == 0} { error "floorplan entry $entry matches no device left" }
-    }
-
-    # pieces of the row, then its height, then placement with every top on one line
-    set pieces {}
-    set dummies 0
-    foreach item $items {
-        if {$item eq "ARRAY"} {
-            lappend pieces ARRAY
-        } elseif {$item eq "DUMMY"} {
-            lappend pieces [list sky130_fd_pr__pfet_01v8 6 3 {VDDA VDDA VDDA VDDA} DUMMY[incr dummies]]
-        } else {
-            lassign [dict get $devices $item] model w l nets
-            if {[string match *res* $model] && $l > $segment_um} {
-                set count [expr {int(ceil($l / $segment_um))}]
-                while {abs($l * 100.0 / $count - round($l * 100.0 / $count)) > 1e-6} { incr count }
-                set piece [expr {double($l) / $count}]
-                lassign $nets a b body
-                set previous $a
-                for {set k 0} {$k < $count} {incr k} {
-                    set next [expr {$k == $count - 1 ? $b : "$item/segment$k"}]
-                    if {$k % 2 == 0} { set ends [list $next $previous $body] } else { set ends [list $previous $next $body] }
-                    lappend pieces [list $model 0.35 $piece $ends $item/$k]
-                    set previous $next
-                }
-            } elseif {[string match *fet* $model] && $w > 6 && $l < 0.5} {
-                # Short devices are drawn as single fingers side by side: with more fingers the
-                # generator puts every other gate contact on top, in the way of the stubs.
-                set count [fingers $w]
-                for {set k 0} {$k < $count} {incr k} {
-                    lappend pieces [list $model [expr {double($w) / $count}] $l $nets $item/$k]
-                }
-            } else {
-                lappend pieces [list $model $w $l $nets $item]
-            }
-        }
-    }
-    set height 0
-    foreach piece $pieces {
-        if {$piece eq "ARRAY"} {
-            set height [expr {max($height, 4 * $pitch_y + 1812)}]
-        } else {
-            lassign [kind {*}[lrange $piece 0 2]] cell terms outline
-            set height [expr {max($height, [lindex $outline 3] - [lindex $outline 1])}]
-        }
-    }
-    set top [expr {$row_y + $height}]
-
-    set x 0
-    set row_terms {}
-    set blocked {}
-    foreach piece $pieces {
-        if {$piece eq "ARRAY"} {
-            lassign [draw_array [expr {$x + 500 + $ballast_width}] $row_y] outline terms
-            lappend blocked [list [lindex $outline 0] [lindex $outline 2]]
-            set x [expr {[lindex $outline 2] + $gap}]
-            lappend row_terms {*}$terms
-            continue
-        }
-        lassign $piece model w l nets name
-        lassign [kind $model $w $l] cell terms outline fixed
-        lassign $outline ox1 oy1 ox2 oy2
-        set px [expr {$x - $ox1}]
-        set py [expr {$top - $oy2}]
-        place $cell $px $py [string map {/ .} $name]
-        puts $placement "$name $model $w $l [expr {($px + $ox1) / 200.0}] [expr {($py + $oy1) / 200.0}] [expr {($px + $ox2) / 200.0}] [expr {($py + $oy2) / 200.0}]"
-        if {[string match *cap* $model]} { lappend blocked [list [expr {$px + $ox1}] [expr {$px + $ox2}]] }
-        set x [expr {$px + $ox2 + $gap}]
-        lassign $fixed fx fy
-        switch -glob $model {
-            *fet* { set roles [dict create d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b [lindex $nets 3]] }
-            *res* { set roles [dict create a [lindex $nets 0] b [lindex $nets 1] body [lindex $nets 2]] }
-            *cap* { set roles [dict create top [lindex $nets 0] bottom [lindex $nets 1]] }
-        }
-        foreach term $terms {
-            lassign $term role tx ty layer pad
-            set gx [expr {$px + $tx - $fx}]
-            set gy [expr {$py + $ty - $fy}]
-            if {$pad ne ""} {
-                lassign $pad x1 y1 x2 y2
-                paint_box metal1 [expr {$px + $x1 - $fx - 6}] [expr {$py + $y1 - $fy - 6}] [expr {$px + $x2 - $fx + 6}] [expr {$py + $y2 - $fy + 6}]
-            }
-            lappend row_terms [list [dict get $roles $role] $gx $gy $layer]
-        }
-    }
-    set row_right [expr {max($row_right, $x)}]
-
-    # channel above the row, one track a net
-    set base [expr {$top + 300}]
-    set row_nets [lmap term [lsort -integer -index 1 $row_terms] { lindex $term 0 }]
-    set nets [lmap net $first_tracks { if {$net in $row_nets} { set net } else continue }]
-    foreach net $row_nets {
-        if {$net in $quiet_nets && $net ni $nets} { lappend nets $net }
-    }
-    lappend nets VDDA ""
-    foreach net $row_nets {
-        if {$net ni $nets} { lappend nets $net }
-    }
-    set tracks [dict create]
-    set i 0
-    foreach net $nets {
-        if {$net ne "" && ($net ne "VDDA" || $net in $row_nets)} {
-            dict set tracks $net [expr {$base + 50 + $i * $track_pitch}]
-        }
-        incr i
-    }
-    lappend channels [list $tracks $row_terms $row_y $top $blocked]
-    set row_y [expr {$base + [llength $nets] * $track_pitch + 400}]
 }
 
 # A via from a vertical metal1 to a horizontal metal2, each reaching 0.085 um past the cut along itself.
@@ -485,145 +239,501 @@ proc via1 {x y} {
     paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
-# STUBS
-# Each terminal rises straight to its net's track.
-foreach channel $channels {
-    lassign $channel tracks row_terms
-    foreach term $row_terms {
-        lassign $term net x y layer
-        set ty [dict get $tracks $net]
-        switch $layer {
-            metal1 {
-                paint_box metal1 [expr {$x - 23}] [expr {$y - 10}] [expr {$x + 23}] [expr {$ty + 26}]
-                via1 $x $ty
-            }
-            metal3 {
-                paint_box metal1 [expr {$x - 35}] [expr {$y - 26}] [expr {$x + 35}] [expr {$y + 26}]
-                paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
-                paint_box via2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-                paint_box metal3 [expr {$x - 30}] [expr {$y - 40}] [expr {$x + 30}] [expr {$ty + 40}]
-                paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
-            }
-            metal4 {
-                paint_box metal4 [expr {$x - 40}] [expr {$y - 10}] [expr {$x + 40}] [expr {$ty + 50}]
-                paint_box metal3 [expr {$x - 50}] [expr {$ty - 50}] [expr {$x + 50}] [expr {$ty + 50}]
-                paint_box via3 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
-                paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
-            }
+proc via2 {x y} {
+    paint_box metal2 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box via2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+proc via3 {x y} {
+    paint_box metal3 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box metal4 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+    paint_box via3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+}
+
+# A contact from a ring's local interconnect up to metal1.
+proc viali {x y} {
+    paint_box viali [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    paint_box metal1 [expr {$x - 23}] [expr {$y - 29}] [expr {$x + 23}] [expr {$y + 29}]
+}
+
+# Places one device (or one finger of it) with its outline's lower-left corner at (x, y), upside
+# down when flip is set. Returns {outline terminals}, terminals as {net x y layer pad} in the core.
+set placement_log {}
+proc put {model w l guard nets x y flip name} {
+    global placement_log
+    lassign [kind $model $w $l $guard] cell terms outline reference
+    lassign $outline o1 p1 o2 p2
+    lassign $reference r1 s1
+    set bx [expr {$x - $o1 + $r1}]
+    set by [expr {$y - $p1 + $s1}]
+    place $cell $bx $by [string map {/ .} $name]
+    set ox [expr {$bx - $r1}]
+    set oy [expr {$by - $s1}]
+    set sum 0
+    if {$flip} {
+        select cell [string map {/ .} $name]
+        lassign [box values] b1 c1 b2 c2
+        upsidedown
+        set sum [expr {$c1 + $c2}]
+    }
+    set map [expr {$flip ? -1 : 1}]
+    switch -glob $model {
+        *fet* { set roles [dict create d [lindex $nets 0] g [lindex $nets 1] s [lindex $nets 2] b [lindex $nets 3]] }
+        *cap* { set roles [dict create top [lindex $nets 0] bottom [lindex $nets 1]] }
+    }
+    set result {}
+    foreach term $terms {
+        lassign $term role tx ty layer pad
+        set gx [expr {$ox + $tx}]
+        set gy [expr {$flip ? $sum - ($oy + $ty) : $oy + $ty}]
+        if {$pad ne ""} {
+            lassign $pad a1 a2 a3 a4
+            set a2 [expr {$flip ? $sum - ($oy + $a4) : $oy + $a2}]
+            set a4 [expr {$a2 + [lindex $pad 3] - [lindex $pad 1]}]
+            set pad [list [expr {$ox + $a1}] $a2 [expr {$ox + $a3}] $a4]
+        }
+        lappend result [list [dict get $roles $role] $gx $gy $layer $pad]
+    }
+    set placed [list [expr {$ox + $o1}] [expr {$flip ? $sum - ($oy + $p2) : $oy + $p1}] [expr {$ox + $o2}] [expr {$flip ? $sum - ($oy + $p1) : $oy + $p2}]]
+    lappend placement_log "$name $model $w $l [lmap v $placed { expr {$v / 200.0} }]"
+    return [list $placed $result]
+}
+
+# ROWS AND CHANNELS
+# A row is placed left to right with the edge that faces its channel on one line. In a flipped
+# row the gate contacts face up and the stripes down. A channel is a typed list of metal2 tracks,
+# lowest first, 0.5 um apart; every terminal rises or falls straight to its net's track.
+set gap 200
+set margin 120
+set track_pitch 100
+set channels {}
+
+proc pieces {names} {
+    global devices
+    set list {}
+    foreach name $names {
+        if {[string match DUMMY* $name]} {
+            lappend list [list sky130_fd_pr__pfet_01v8 6 3 {VDDA VDDA VDDA VDDA} $name]
+            continue
+        }
+        lassign [dict get $devices $name] model w l nets
+        set count [expr {[string match *fet* $model] && $w > 6 ? [fingers $w] : 1}]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend list [list $model [expr {$count > 1 ? double($w) / $count : $w}] $l $nets [expr {$count > 1 ? "$name/$k" : $name}]]
         }
     }
+    return $list
 }
 
-# TRACKS AND SPINES
-# A net on more than one row gets a metal4 spine near the middle of its terminals, clear of MIM
-# plates, of the stubs where it lands and of other spines.
-set ports [dict get $cells core ports]
-set rows_of [dict create]
-set xs_of [dict create]
-foreach channel $channels {
-    lassign $channel tracks row_terms
-    dict for {net y} $tracks { dict lappend rows_of $net $y }
-    foreach term $row_terms { dict lappend xs_of [lindex $term 0] [lindex $term 1] }
-}
-
-proc clear_of {x intervals margin} {
-    foreach interval $intervals {
-        lassign $interval x1 x2
-        if {$x > $x1 - $margin && $x < $x2 + $margin} { return 0 }
+proc row_height {names guard} {
+    set height 0
+    foreach piece [pieces $names] {
+        lassign [kind {*}[lrange $piece 0 2] $guard] cell terms outline
+        set height [expr {max($height, [lindex $outline 3] - [lindex $outline 1])}]
     }
-    return 1
+    return $height
 }
 
-set spines [dict create]
-set spine_list {}
-dict for {net ys} $rows_of {
-    if {[llength $ys] < 2 && $net ni $ports} continue
-    set y1 [::tcl::mathfunc::min {*}$ys]
-    set y2 [expr {[::tcl::mathfunc::max {*}$ys] + ($net in $ports ? 300 : 0)}]
-    set xs [dict get $xs_of $net]
-    set target [expr {round(([::tcl::mathfunc::min {*}$xs] + [::tcl::mathfunc::max {*}$xs]) / 2.0)}]
-    set keep {}
-    set stubs {}
+# edge is the top of an upright row or the bottom of a flipped one. Returns {x2 terminals}.
+proc row {names x edge flip guard {body ""}} {
+    global gap
+    set terms {}
+    foreach piece [pieces $names] {
+        lassign $piece model w l nets name
+        if {$body ne "" && [lindex $nets 3] ne $body} { error "$name: body [lindex $nets 3] in a ring on $body" }
+        lassign [kind $model $w $l $guard] cell cell_terms outline
+        lassign $outline o1 p1 o2 p2
+        set y [expr {$flip ? $edge : $edge - ($p2 - $p1)}]
+        lassign [put $model $w $l $guard $nets $x $y $flip $name] placed found
+        lappend terms {*}$found
+        set x [expr {[lindex $placed 2] + $gap}]
+    }
+    return [list [expr {$x - $gap}] $terms]
+}
+
+# Track heights of a channel whose lowest track is at y.
+proc tracks {nets y} {
+    global track_pitch
+    set result [dict create]
+    set i 0
+    foreach net $nets {
+        if {$net ne ""} { dict set result $net [expr {$y + $i * $track_pitch}] }
+        incr i
+    }
+    return $result
+}
+
+# Stubs from terminals to the tracks of the channels given; stripes and rings only in their own
+# direction (up for an upright row).
+proc stubs {terms up_tracks down_tracks up} {
+    global channels
+    set used [list [dict create] [dict create]]
+    foreach term $terms {
+        lassign $term net x y layer pad
+        set dir ""
+        if {$layer eq "metal1"} {
+            set dir [expr {$up ? "up" : "down"}]
+        } else {
+            foreach candidate [expr {$up ? "down up" : "up down"}] {
+                set list [expr {$candidate eq "up" ? $up_tracks : $down_tracks}]
+                if {[dict exists $list $net]} { set dir $candidate; break }
+            }
+            if {$dir eq ""} { set dir up }
+        }
+        set list [expr {$dir eq "up" ? $up_tracks : $down_tracks}]
+        if {![dict exists $list $net]} { error "no track for $net ($dir) at [expr {$x / 200.0}] [expr {$y / 200.0}]" }
+        set ty [dict get $list $net]
+        set lo [expr {min($y, $ty)}]
+        set hi [expr {max($y, $ty)}]
+        if {$layer eq "metal1"} {
+            paint_box metal1 [expr {$x - 23}] [expr {$lo - ($dir eq "up" ? 10 : 26)}] [expr {$x + 23}] [expr {$hi + ($dir eq "up" ? 26 : 10)}]
+            via1 $x $ty
+        } else {
+            lassign $pad x1 y1 x2 y2
+            paint_box metal1 [expr {$x1 - 6}] [expr {$y1 - 6}] [expr {$x2 + 6}] [expr {$y2 + 6}]
+            paint_box metal1 [expr {$x - 35}] [expr {$y - 26}] [expr {$x + 35}] [expr {$y + 26}]
+            paint_box via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+            paint_box via2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+            paint_box metal3 [expr {$x - 30}] [expr {$lo - 40}] [expr {$x + 30}] [expr {$hi + 40}]
+            paint_box via2 [expr {$x - 40}] [expr {$ty - 40}] [expr {$x + 40}] [expr {$ty + 40}]
+        }
+        set k [expr {$dir eq "up" ? 0 : 1}]
+        set side [lindex $used $k]
+        dict lappend side $net $x
+        lset used $k $side
+    }
+    foreach list [list $up_tracks $down_tracks] side $used {
+        if {[dict size $list]} { lappend channels [list $list $side] }
+    }
+}
+
+# Rings on the contact centre lines of a box: p taps, or an n-well with its n taps.
+proc ring {type x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    if {$type eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+}
+
+# A tie from a ring's edge at (x, y) to the track ty.
+proc tie {x y ty} {
+    viali $x $y
+    paint_box metal1 [expr {$x - 23}] [expr {min($y, $ty) - 26}] [expr {$x + 23}] [expr {max($y, $ty) + 26}]
+    via1 $x $ty
+}
+
+# LOGIC GROUP
+# NMOS below its channel in one p-tap ring, PMOS flipped above it in one n-well; every device
+# takes its body from the ring. Returns the group's outline.
+proc group {x0 y0 nmos pmos nets} {
+    global margin track_pitch
+    set left [expr {$x0 + 200}]
+    set n_height [row_height $nmos 0]
+    set n_top [expr {$y0 + $margin + $n_height}]
+    lassign [row $nmos $left $n_top 0 0 VSSA] n_right n_terms
+    set n_ring [expr {$n_top + $margin}]
+    set base [expr {$n_ring + 170}]
+    set list [tracks $nets $base]
+    set p_ring [expr {$base + ([llength $nets] - 1) * $track_pitch + 170}]
+    set p_bottom [expr {$p_ring + $margin}]
+    lassign [row $pmos $left $p_bottom 1 0 VDDA] p_right p_terms
+    set p_top [expr {$p_bottom + [row_height $pmos 0] + $margin}]
+    set right [expr {max($n_right, $p_right) + $margin}]
+    ring p $x0 $y0 $right $n_ring
+    ring n $x0 $p_ring $right $p_top
+    tie [expr {$x0 + 60}] $n_ring [dict get $list VSSA]
+    tie [expr {$x0 + 60}] $p_ring [dict get $list VDDA]
+    stubs $n_terms $list {} 1
+    stubs $p_terms {} $list 0
+    return [list $x0 $y0 $right $p_top]
+}
+
+# Track lines, each over its terminals and the spines that reach it.
+proc lines {spines} {
+    global channels
     foreach channel $channels {
-        lassign $channel tracks row_terms band_y1 band_y2 blocked
-        set channel_y2 [expr {[::tcl::mathfunc::max {*}[dict values $tracks]] + 100}]
-        if {$channel_y2 < $y1 || $band_y1 > $y2} continue
-        if {$band_y2 > $y1 && $band_y1 < $y2} { lappend keep {*}$blocked }
-        foreach term $row_terms {
-            lassign $term other x y layer
-            if {$layer eq "metal4"} { lappend keep [list $x $x] }
-            if {[dict exists $tracks $net]} { lappend stubs [list $x $x] }
+        lassign $channel list side
+        dict for {net y} $list {
+            set xs [expr {[dict exists $side $net] ? [dict get $side $net] : {}}]
+            foreach spine $spines {
+                lassign $spine name x
+                if {$name eq $net} { lappend xs $x }
+            }
+            if {[llength $xs] == 0} continue
+            paint_box metal2 [expr {[::tcl::mathfunc::min {*}$xs] - 40}] [expr {$y - 20}] [expr {[::tcl::mathfunc::max {*}$xs] + 40}] [expr {$y + 20}]
         }
     }
-    foreach spine $spine_list {
-        lassign $spine x sy1 sy2 other
-        if {$sy2 > $y1 - 200 && $sy1 < $y2 + 200} {
-            set wide [expr {($net in $quiet_nets) != ($other in $quiet_nets) ? $quiet_spacing : 0}]
-            lappend keep [list [expr {$x - $wide}] [expr {$x + $wide}]]
-        }
-    }
-    set found ""
-    for {set step 0} {$step < 4000} {incr step} {
-        set x [expr {$target + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 20}]
-        if {$x < 0} continue
-        if {[clear_of $x $keep 260] && [clear_of $x $stubs 160]} {
-            set found $x
-            break
-        }
-    }
-    if {$found eq ""} { error "no room for the spine of $net" }
-    dict set spines $net $found
-    lappend spine_list [list $found $y1 $y2 $net]
-    paint_box metal4 [expr {$found - 30}] [expr {$y1 - 50}] [expr {$found + 30}] [expr {$y2 + 50}]
 }
 
-foreach channel $channels {
-    lassign $channel tracks row_terms
-    dict for {net y} $tracks {
-        set xs [lmap term $row_terms { if {[lindex $term 0] eq $net} { lindex $term 1 } else continue }]
-        if {[dict exists $spines $net]} {
-            set sx [dict get $spines $net]
-            lappend xs $sx
-            paint_box metal3 [expr {$sx - 50}] [expr {$y - 50}] [expr {$sx + 50}] [expr {$y + 50}]
-            paint_box metal4 [expr {$sx - 50}] [expr {$y - 50}] [expr {$sx + 50}] [expr {$y + 50}]
-            paint_box via2 [expr {$sx - 40}] [expr {$y - 40}] [expr {$sx + 40}] [expr {$y + 40}]
-            paint_box via3 [expr {$sx - 40}] [expr {$y - 40}] [expr {$sx + 40}] [expr {$y + 40}]
+# A metal4 spine at x joining the net's tracks in every channel that holds it, from y1 to y2 at least.
+proc spine {net x {y1 ""} {y2 ""}} {
+    global channels
+    set ys {}
+    foreach channel $channels {
+        lassign $channel list side
+        if {[dict exists $list $net]} {
+            set y [dict get $list $net]
+            if {$y in $ys} continue
+            lappend ys $y
+            via2 $x $y
+            via3 $x $y
         }
-        paint_box metal2 [expr {[::tcl::mathfunc::min {*}$xs] - 40}] [expr {$y - 20}] [expr {[::tcl::mathfunc::max {*}$xs] + 40}] [expr {$y + 20}]
     }
+    if {$y1 ne ""} { lappend ys $y1 }
+    if {$y2 ne ""} { lappend ys $y2 }
+    paint_box metal4 [expr {$x - 30}] [expr {[::tcl::mathfunc::min {*}$ys] - 50}] [expr {$x + 30}] [expr {[::tcl::mathfunc::max {*}$ys] + 50}]
+    return [list $net $x]
 }
+
+# CAPACITOR ARRAY
+# 5 x 5 MIM units over one metal3 plane at VSSA. C1 is the centre unit and C2 the eight around it,
+# the outer ring is dummies with both plates on VSSA. Each active unit is one cell: its MIM, its
+# reset switch in the strip below it, and the drain stack that rises through a hole in the plane
+# to the top plate. Under the plane ramp2 runs on metal2 and ramp_reset on local interconnect.
+set pitch_x 2304
+set pitch_y 2400
+set strip 588
+set ballast_width 0
+
+proc unit {ux uy net i j} {
+    global devices strip
+    set mim [expr {$uy + $strip}]
+    lassign [put sky130_fd_pr__cap_mim_m3_1 8.66 8.66 1 [list $net VSSA] $ux $mim 0 C_${i}_$j] placed
+    if {$net eq "VSSA"} {
+        paint_box metal4 [expr {$ux + 1652}] [expr {$mim + 706}] [expr {$ux + 2052}] [expr {$mim + 1106}]
+        return
+    }
+    set name [expr {$net eq "ramp1" ? "Xresetsw/XM1" : "Xresetsw/XM2_[expr {($i - 1) * 3 + $j - ($i == 2 && $j == 3 ? 1 : 0) - ($i == 3 ? 1 : 0)}]"}]
+    lassign [dict get $devices $name] model w l nets
+    set x [expr {$ux + 300}]
+    set y [expr {$uy + 294}]
+    lassign [put $model $w $l 0 $nets [expr {$x - 287}] [expr {$uy + 61}] 0 $name] switch terms
+    foreach term $terms {
+        lassign $term role tx ty layer pad
+        if {$layer eq "metal3"} {
+            lassign $pad x1 y1 x2 y2
+            paint_box locali [expr {$ux - 10}] $y1 [expr {$ux + 2314}] $y2
+            continue
+        }
+        if {$tx > $x - 50} {
+            # drain up to the island and the top plate
+            paint_box metal1 [expr {$tx - 23}] [expr {$ty - 10}] [expr {$tx + 23}] [expr {$y + 32}]
+            via1 $tx $y
+            via2 $tx $y
+            via3 $tx $y
+            paint_box metal4 [expr {$tx - 40}] [expr {$y - 50}] [expr {$tx + 40}] [expr {$mim + 120}]
+        } else {
+            # source into the plane
+            paint_box metal1 [expr {$tx - 23}] [expr {$ty - 10}] [expr {$tx + 23}] [expr {$uy + 482}]
+            via1 $tx [expr {$uy + 450}]
+            via2 $tx [expr {$uy + 450}]
+        }
+    }
+    return [list $x $y]
+}
+
+proc draw_array {ax ay} {
+    global pitch_x pitch_y strip drains ballast_width
+    set x2 [expr {$ax + 5 * $pitch_x}]
+    set y2 [expr {$ay + 5 * $pitch_y}]
+    paint_box metal3 [expr {$ax - 400}] [expr {$ay - 400}] [expr {$x2 + 400}] [expr {$y2 + 400}]
+    for {set i 0} {$i < 5} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set net VSSA
+            if {$i > 0 && $i < 4 && $j > 0 && $j < 4} { set net [expr {$i == 2 && $j == 2 ? "ramp1" : "ramp2"}] }
+            set ux [expr {$ax + $j * $pitch_x}]
+            set uy [expr {$ay + $i * $pitch_y}]
+            if {$net ne "VSSA"} {
+                # hole in the plane for the drain's island
+                set x [expr {$ux + 300}]
+                set y [expr {$uy + 294}]
+                box [expr {$x - 130}] [expr {$y - 130}] [expr {$x + 130}] [expr {$y + 130}]
+                erase metal3
+            }
+        }
+    }
+    for {set i 0} {$i < 5} {incr i} {
+        for {set j 0} {$j < 5} {incr j} {
+            set net VSSA
+            if {$i > 0 && $i < 4 && $j > 0 && $j < 4} { set net [expr {$i == 2 && $j == 2 ? "ramp1" : "ramp2"}] }
+            unit [expr {$ax + $j * $pitch_x}] [expr {$ay + $i * $pitch_y}] $net $i $j
+        }
+    }
+
+    # ramp_reset joins the strips down the left column and leaves at the bottom left
+    set reset_x [expr {$ax - 700}]
+    set reset_y [expr {$ay + 200}]
+    paint_box locali [expr {$ax + 60}] [expr {$reset_y - 17}] [expr {$ax + 94}] [expr {$ay + 3 * $pitch_y + 120}]
+    viali [expr {$ax + 77}] $reset_y
+    paint_box metal1 [expr {$reset_x - 30}] [expr {$reset_y - 23}] [expr {$ax + 100}] [expr {$reset_y + 23}]
+    via1 $reset_x $reset_y
+
+    # ramp2 on metal2 along strips 1 and 3, the outer units of strip 2, and up the left column
+    set left [expr {$ax + 300}]
+    set right [expr {$ax + 4 * $pitch_x + 300}]
+    foreach i {1 3} {
+        set y [expr {$ay + $i * $pitch_y + 294}]
+        paint_box metal2 [expr {$left - 30}] [expr {$y - 30}] [expr {$right + 30}] [expr {$y + 30}]
+    }
+    set y [expr {$ay + 2 * $pitch_y + 294}]
+    paint_box metal2 [expr {$left - 30}] [expr {$y - 30}] [expr {$ax + $pitch_x + 300}] [expr {$y + 30}]
+    paint_box metal2 [expr {$ax + 3 * $pitch_x + 300}] [expr {$y - 30}] [expr {$right + 30}] [expr {$y + 30}]
+    paint_box metal2 [expr {$right - 30}] [expr {$ay + $pitch_y + 264}] [expr {$right + 30}] [expr {$ay + 3 * $pitch_y + 324}]
+    paint_box metal2 [expr {$left - 30}] [expr {$ay + $pitch_y + 264}] [expr {$left + 30}] [expr {$y2 + 200}]
+
+    # Ballast: ramp2's left column widened under the dummies, sized from the extracted core so
+    # that ramp2 carries eight times ramp1's wiring.
+    if {$ballast_width > 0} {
+        paint_box metal2 [expr {$left - 30}] [expr {$ay + $pitch_y + 264}] [expr {$left + 30 + $ballast_width}] [expr {$ay + 3 * $pitch_y + 324}]
+    }
+
+    # ramp1 from the centre unit's drain, up under the middle column
+    set x [expr {$ax + 2 * $pitch_x + 300}]
+    set y [expr {$ay + 2 * $pitch_y + 294}]
+    set up [expr {$x + 300}]
+    paint_box metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$up + 30}] [expr {$y + 30}]
+    via1 $up $y
+    paint_box metal1 [expr {$up - 30}] [expr {$y - 30}] [expr {$up + 30}] [expr {$y2 + 200}]
+
+    # p taps around the array, tied to the plane at the corners
+    ring p [expr {$ax - 300}] [expr {$ay - 300}] [expr {$x2 + 300}] [expr {$y2 + 300}]
+    foreach {x y} [list [expr {$ax - 300}] [expr {$ay + 2000}] [expr {$x2 + 300}] [expr {$ay + 2000}]] {
+        viali $x $y
+        via1 $x $y
+        via2 $x $y
+    }
+    return [list [list [expr {$ax - 800}] [expr {$ay - 400}] [expr {$x2 + 400}] [expr {$y2 + 400}]] $left $up $reset_x $reset_y]
+}
+proc members {patterns type} {
+    global devices
+    set list {}
+    foreach pattern $patterns {
+        foreach name [dict keys $devices] {
+            if {[string match $pattern $name] && [string match *${type}fet* [lindex [dict get $devices $name] 0]] && $name ni $list} { lappend list $name }
+        }
+    }
+    return $list
+}
+
+# RAMPS, STEERING AND SOURCE UNITS
+set ax 5000
+set ay 600
+lassign [draw_array $ax $ay] array_box ramp2_x ramp1_x reset_x reset_y
+set xs Xsources
+
+# Ramp channel under the steering row: ramp1 lowest, ramp2 over a VSSA track, the quiet steering nodes above.
+set y [expr {$ay + 12800}]
+set ramp_tracks [tracks {ramp1 VSSA ramp2 Xsources/s2 Xsources/s1 Xsources/dump2_node Xsources/dump1_node} $y]
+set y [expr {$y + 6 * $track_pitch + 250}]
+set steering {Xsources/XR1 Xsources/XD1 Xsources/XW1 Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2}
+set gap 300
+lassign [row $steering [expr {$ax + 600}] $y 1 1] steering_right steering_terms
+set y [expr {$y + [row_height $steering 1] + 250}]
+set gate_tracks [tracks {VDDA Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2} $y]
+stubs $steering_terms $gate_tracks $ramp_tracks 0
+
+# Source units in common-centroid order under one p-tap ring, each in its own well.
+set y [expr {$y + 5 * $track_pitch + 400}]
+set units {DUMMY1 Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7 Xsources/XU8 Xsources/XU4 DUMMY2}
+set unit_ring_y $y
+set y [expr {$y + 200 + [row_height $units 1]}]
+lassign [row $units [expr {$ax + 200}] $y 0 1] units_right units_terms
+set gap 200
+ring p $ax $unit_ring_y [expr {$units_right + 200}] [expr {$y + 200}]
+set y [expr {$y + 400}]
+set unit_tracks [tracks {VSSA Xsources/s1 Xsources/n5 Xsources/n6 Xsources/n7 Xsources/s2 VDDA source_gate} $y]
+tie [expr {$ax + 60}] [expr {$y - 200}] $y
+stubs $units_terms $unit_tracks {} 1
+set y [expr {$y + 7 * $track_pitch + 400}]
+
+# LOGIC
+# Lowest the steering drive, then the reset NOR and its twins, the order arbiter with the output
+# copies, and the two edge latches.
+set s Xsources
+set logic {
+    drive {Xsources/Xon1_b/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
+          {VSSA Xsources/Xon1_b/mid Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
+    reset {Xsources/Xreset/* Xsources/Xreset_twin/* Xsources/Xon1_twin/*}
+          {VSSA ramp_reset Xsources/reset_twin Xsources/on1_twin Xsources/Xon1_twin/mid Xsources/start_q Xsources/stop_q sleep_held Xsources/Xreset/upper Xsources/Xreset_twin/upper VDDA}
+    order {Xsources/Xstart_first_b/* Xsources/Xstop_first_b/* Xsources/Xstop_first/* Xsources/Xstarted_out* Xsources/Xstopped_out*}
+          {VSSA Xsources/Xstart_first_b/mid Xsources/Xstop_first_b/mid Xsources/start_first_b Xsources/stop_first_b stop_first Xsources/started_out_b started Xsources/stopped_out_b stopped Xsources/start_q Xsources/stop_q VDDA}
+    stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
+          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 VDDA}
+    start {Xsources/Xstart_latch/* Xsources/Xstarted_b/* Xsources/Xawake/*}
+          {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/clear_b Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start clear sleep_held Xsources/awake Xsources/Xstart_latch/upper Xsources/Xstart_latch/s3 VDDA}
+}
+set right $units_right
+foreach {name patterns nets} $logic {
+    lassign [group $ax $y [members $patterns n] [members $patterns p] $nets] x1 y1 x2 y2
+    puts "group $name: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
+    set right [expr {max($right, $x2)}]
+    set y [expr {$y2 + 400}]
+}
+set top $y
+
+# SPINES
+# On the left of the groups, away from the ramps and the comparator.
+set spines {}
+set x [expr {$ax - 1300}]
+foreach net {VSSA VDDA Xsources/s1 Xsources/s2 Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/gate_ramp2 Xsources/gate_dump2
+             Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held} {
+    lappend spines [spine $net $x]
+    set x [expr {$x - 200}]
+}
+set left [expr {$x - 200}]
+
+# ramp_reset from the array's corner up to the NOR
+lappend spines [spine ramp_reset $reset_x $reset_y]
+via2 $reset_x $reset_y
+via3 $reset_x $reset_y
+
+# VSSA plane of the array to its spine
+set plane_y [expr {$ay + 6000}]
+paint_box metal3 [expr {$ax - 1350}] [expr {$plane_y - 50}] [expr {$ax - 400}] [expr {$plane_y + 50}]
+via3 [expr {$ax - 1300}] $plane_y
+lappend spines [spine VSSA [expr {$ax - 1300}] $plane_y]
+
+# ramps from the array's top edge to their tracks
+paint_box metal2 [expr {$ramp2_x - 30}] [expr {$ay + 12000}] [expr {$ramp2_x + 30}] [expr {[dict get $ramp_tracks ramp2] + 20}]
+paint_box metal1 [expr {$ramp1_x - 30}] [expr {$ay + 12000}] [expr {$ramp1_x + 30}] [expr {[dict get $ramp_tracks ramp1] + 26}]
+via1 $ramp1_x [dict get $ramp_tracks ramp1]
+lappend spines [list ramp2 $ramp2_x] [list ramp1 $ramp1_x]
+
+lines $spines
 
 # PORTS
 set index 0
+set ports [dict get $cells core ports]
 foreach net $ports {
-    set x [dict get $spines $net]
-    set y [expr {[::tcl::mathfunc::max {*}[dict get $rows_of $net]] + 250}]
-    box [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
-    label $net c metal4
+    set y ""
+    foreach channel $channels {
+        lassign $channel list side
+        if {[dict exists $list $net]} { set y [dict get $list $net]; break }
+    }
+    if {$y eq ""} {
+        if {$with_comparator} { error "port $net has no track" }
+        continue
+    }
+    set xs [dict get $side $net]
+    foreach spine $spines { if {[lindex $spine 0] eq $net} { lappend xs [lindex $spine 1] } }
+    set x [::tcl::mathfunc::min {*}$xs]
+    box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c metal2
     port make [incr index]
 }
-
-# The ramps are labelled too, for the benches that probe them.
-foreach channel $channels {
-    lassign $channel tracks row_terms
-    foreach net {ramp1 ramp2} {
-        if {[dict exists $tracks $net]} {
-            set y [dict get $tracks $net]
-            set xs [lmap term $row_terms { if {[lindex $term 0] eq $net} { lindex $term 1 } else continue }]
-            set x [expr {[::tcl::mathfunc::max {*}$xs] + 20}]
-            box [expr {$x - 10}] [expr {$y - 10}] [expr {$x + 10}] [expr {$y + 10}]
-            label $net c metal2
-        }
-    }
+foreach net {ramp1 ramp2} {
+    set y [dict get $ramp_tracks $net]
+    set x [expr {$net eq "ramp1" ? $ramp1_x : $ramp2_x}]
+    box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
+    label $net c metal2
 }
 
 # OUTPUT
-close $placement
-set left [dict keys $devices]
-foreach name [dict keys $placed] { set left [lsearch -all -inline -not -exact $left $name] }
-if {$left ne {}} { error "not placed: $left" }
+set handle [open $work/placement.txt w]
+puts $handle [join $placement_log \n]
+close $handle
 select top cell
-puts "core: [llength [dict keys $placed]] devices, [llength $channels] rows, [dict size $spines] spines, box [box values]"
+lassign [box values] x1 y1 x2 y2
+puts "core: [llength $placement_log] pieces, [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um, [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}] um2"
 cd $work
 save core
 gds write core.gds
