@@ -422,29 +422,25 @@ proc tie {x y ty} {
 }
 
 # LOGIC GROUP
-# NMOS below its channel in one p-tap ring, PMOS flipped above it in one n-well; every device
-# takes its body from the ring. Returns the group's outline.
+# NMOS in one p-tap ring and PMOS in one n-well beside it, tops on one line under the group's
+# channel; every device takes its body from its ring. Returns the group's outline.
 proc group {x0 y0 nmos pmos nets} {
     global margin track_pitch
-    set left [expr {$x0 + 200}]
-    set n_height [row_height $nmos 0]
-    set n_top [expr {$y0 + $margin + $n_height}]
-    lassign [row $nmos $left $n_top 0 0 VSSA] n_right n_terms
-    set n_ring [expr {$n_top + $margin}]
-    set base [expr {$n_ring + 170}]
-    set list [tracks $nets $base]
-    set p_ring [expr {$base + ([llength $nets] - 1) * $track_pitch + 170}]
-    set p_bottom [expr {$p_ring + $margin}]
-    lassign [row $pmos $left $p_bottom 1 0 VDDA] p_right p_terms
-    set p_top [expr {$p_bottom + [row_height $pmos 0] + $margin}]
-    set right [expr {max($n_right, $p_right) + $margin}]
-    ring p $x0 $y0 $right $n_ring
-    ring n $x0 $p_ring $right $p_top
-    tie [expr {$x0 + 60}] $n_ring [dict get $list VSSA]
-    tie [expr {$x0 + 60}] $p_ring [dict get $list VDDA]
-    stubs $n_terms $list {} 1
-    stubs $p_terms {} $list 0
-    return [list $x0 $y0 $right $p_top]
+    set height [expr {max([row_height $nmos 0], [row_height $pmos 0])}]
+    set top [expr {$y0 + $margin + $height}]
+    set ring_top [expr {$top + $margin}]
+    lassign [row $nmos [expr {$x0 + 200}] $top 0 0 VSSA] n_right n_terms
+    set n_ring [expr {$n_right + $margin}]
+    set p_left [expr {$n_ring + 400}]
+    lassign [row $pmos [expr {$p_left + 200}] $top 0 0 VDDA] p_right p_terms
+    set right [expr {$p_right + $margin}]
+    ring p $x0 $y0 $n_ring $ring_top
+    ring n $p_left $y0 $right $ring_top
+    set list [tracks $nets [expr {$ring_top + 200}]]
+    tie [expr {$x0 + 60}] $ring_top [dict get $list VSSA]
+    tie [expr {$p_left + 60}] $ring_top [dict get $list VDDA]
+    stubs [concat $n_terms $p_terms] $list {} 1
+    return [list $x0 $y0 $right [expr {$ring_top + 200 + [llength $nets] * $track_pitch}]]
 }
 
 # Track lines, each over its terminals and the spines that reach it.
@@ -510,8 +506,9 @@ proc unit {ux uy net i j} {
     foreach term $terms {
         lassign $term role tx ty layer pad
         if {$layer eq "metal3"} {
+            global reset_bus
             lassign $pad x1 y1 x2 y2
-            paint_box locali [expr {$ux - 10}] $y1 [expr {$ux + 2314}] $y2
+            set reset_bus [list [expr {$y1 - $uy}] [expr {$y2 - $uy}]]
             continue
         }
         if {$tx > $x - 50} {
@@ -528,6 +525,12 @@ proc unit {ux uy net i j} {
             via2 $tx [expr {$uy + 450}]
         }
     }
+
+    # substrate tap beside the switch
+    ring p [expr {$ux + 800}] [expr {$uy + 380}] [expr {$ux + 920}] [expr {$uy + 500}]
+    viali [expr {$ux + 920}] [expr {$uy + 440}]
+    via1 [expr {$ux + 920}] [expr {$uy + 440}]
+    via2 [expr {$ux + 920}] [expr {$uy + 440}]
     return [list $x $y]
 }
 
@@ -559,7 +562,14 @@ proc draw_array {ax ay} {
         }
     }
 
-    # ramp_reset joins the strips down the left column and leaves at the bottom left
+    # ramp_reset along the gate contacts of each active row, joined down the left column; it
+    # leaves at the bottom left
+    global reset_bus
+    lassign $reset_bus b1 b2
+    for {set i 1} {$i < 4} {incr i} {
+        set uy [expr {$ay + $i * $pitch_y}]
+        paint_box locali [expr {$ax + 60}] [expr {$uy + $b1}] [expr {$ax + 4 * $pitch_x}] [expr {$uy + $b2}]
+    }
     set reset_x [expr {$ax - 700}]
     set reset_y [expr {$ay + 200}]
     paint_box locali [expr {$ax + 60}] [expr {$reset_y - 17}] [expr {$ax + 94}] [expr {$ay + 3 * $pitch_y + 120}]
@@ -693,7 +703,12 @@ via3 [expr {$ax - 1300}] $plane_y
 lappend spines [spine VSSA [expr {$ax - 1300}] $plane_y]
 
 # ramps from the array's top edge to their tracks
-paint_box metal2 [expr {$ramp2_x - 30}] [expr {$ay + 12000}] [expr {$ramp2_x + 30}] [expr {[dict get $ramp_tracks ramp2] + 20}]
+# ramp2 steps onto metal3 above the plane to pass the VSSA track
+set y [expr {$ay + 12600}]
+paint_box metal2 [expr {$ramp2_x - 30}] [expr {$ay + 12000}] [expr {$ramp2_x + 30}] $y
+via2 $ramp2_x $y
+paint_box metal3 [expr {$ramp2_x - 30}] $y [expr {$ramp2_x + 30}] [dict get $ramp_tracks ramp2]
+via2 $ramp2_x [dict get $ramp_tracks ramp2]
 paint_box metal1 [expr {$ramp1_x - 30}] [expr {$ay + 12000}] [expr {$ramp1_x + 30}] [expr {[dict get $ramp_tracks ramp1] + 26}]
 via1 $ramp1_x [dict get $ramp_tracks ramp1]
 lappend spines [list ramp2 $ramp2_x] [list ramp1 $ramp1_x]
