@@ -414,11 +414,10 @@ proc ring {type x1 y1 x2 y2} {
     if {$type eq "p"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
 }
 
-# A tie from a ring's edge at (x, y) to the track ty.
-proc tie {x y ty} {
+# A tie from a ring's edge at (x, y), returned as a terminal of the ring's net.
+proc tie {x y net} {
     viali $x $y
-    paint_box metal1 [expr {$x - 23}] [expr {min($y, $ty) - 26}] [expr {$x + 23}] [expr {max($y, $ty) + 26}]
-    via1 $x $ty
+    return [list $net $x $y metal1 ""]
 }
 
 # LOGIC GROUP
@@ -437,8 +436,7 @@ proc group {x0 y0 nmos pmos nets} {
     ring p $x0 $y0 $n_ring $ring_top
     ring n $p_left $y0 $right $ring_top
     set list [tracks $nets [expr {$ring_top + 200}]]
-    tie [expr {$x0 + 60}] $ring_top [dict get $list VSSA]
-    tie [expr {$p_left + 60}] $ring_top [dict get $list VDDA]
+    lappend n_terms [tie [expr {$x0 + 60}] $ring_top VSSA] [tie [expr {$p_left + 60}] $ring_top VDDA]
     stubs [concat $n_terms $p_terms] $list {} 1
     return [list $x0 $y0 $right [expr {$ring_top + 200 + [llength $nets] * $track_pitch}]]
 }
@@ -472,6 +470,14 @@ proc spine {net x {y1 ""} {y2 ""}} {
             lappend ys $y
             via2 $x $y
             via3 $x $y
+        }
+    }
+    # pads of one spine closer than a pitch are joined, to leave no notch between them
+    set sorted [lsort -integer $ys]
+    foreach a [lrange $sorted 0 end-1] b [lrange $sorted 1 end] {
+        if {$b - $a < 200} {
+            paint_box metal2 [expr {$x - 50}] $a [expr {$x + 50}] $b
+            paint_box metal3 [expr {$x - 50}] $a [expr {$x + 50}] $b
         }
     }
     if {$y1 ne ""} { lappend ys $y1 }
@@ -624,72 +630,108 @@ proc members {patterns type} {
     return $list
 }
 
-# RAMPS, STEERING AND SOURCE UNITS
-set ax 5000
-set ay 600
-lassign [draw_array $ax $ay] array_box ramp2_x ramp1_x reset_x reset_y
-set xs Xsources
-
-# Ramp channel under the steering row: ramp1 lowest, ramp2 over a VSSA track, the quiet steering nodes above.
-set y [expr {$ay + 12800}]
-set ramp_tracks [tracks {ramp1 VSSA ramp2 Xsources/s2 Xsources/s1 Xsources/dump2_node Xsources/dump1_node} $y]
-set y [expr {$y + 6 * $track_pitch + 250}]
-set steering {Xsources/XR1 Xsources/XD1 Xsources/XW1 Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2}
-set gap 300
-lassign [row $steering [expr {$ax + 600}] $y 1 1] steering_right steering_terms
-set y [expr {$y + [row_height $steering 1] + 250}]
-set gate_tracks [tracks {VDDA Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2} $y]
-stubs $steering_terms $gate_tracks $ramp_tracks 0
-
-# Source units in common-centroid order under one p-tap ring, each in its own well.
-set y [expr {$y + 5 * $track_pitch + 400}]
-set units {DUMMY1 Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7 Xsources/XU8 Xsources/XU4 DUMMY2}
-set unit_ring_y $y
-set y [expr {$y + 200 + [row_height $units 1]}]
-lassign [row $units [expr {$ax + 200}] $y 0 1] units_right units_terms
-set gap 200
-ring p $ax $unit_ring_y [expr {$units_right + 200}] [expr {$y + 200}]
-set y [expr {$y + 400}]
-set unit_tracks [tracks {VSSA Xsources/s1 Xsources/n5 Xsources/n6 Xsources/n7 Xsources/s2 VDDA source_gate} $y]
-tie [expr {$ax + 60}] [expr {$y - 200}] $y
-stubs $units_terms $unit_tracks {} 1
-set y [expr {$y + 7 * $track_pitch + 400}]
+# COMPARATOR
+if {$with_comparator} { source $comparator_file }
 
 # LOGIC
-# Lowest the steering drive, then the reset NOR and its twins, the order arbiter with the output
-# copies, and the two edge latches.
-set s Xsources
+# A column left of the spines: the reset NOR and its twins lowest, next to the array's reset
+# corner, then the order arbiter with the output copies, the two edge latches, and the steering
+# drive level with the steering row.
 set logic {
-    drive {Xsources/Xon1_b/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
-          {VSSA Xsources/Xon1_b/mid Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
     reset {Xsources/Xreset/* Xsources/Xreset_twin/* Xsources/Xon1_twin/*}
           {VSSA ramp_reset Xsources/reset_twin Xsources/on1_twin Xsources/Xon1_twin/mid Xsources/start_q Xsources/stop_q sleep_held Xsources/Xreset/upper Xsources/Xreset_twin/upper VDDA}
     order {Xsources/Xstart_first_b/* Xsources/Xstop_first_b/* Xsources/Xstop_first/* Xsources/Xstarted_out* Xsources/Xstopped_out*}
           {VSSA Xsources/Xstart_first_b/mid Xsources/Xstop_first_b/mid Xsources/start_first_b Xsources/stop_first_b stop_first Xsources/started_out_b started Xsources/stopped_out_b stopped Xsources/start_q Xsources/stop_q VDDA}
-    stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
-          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 VDDA}
     start {Xsources/Xstart_latch/* Xsources/Xstarted_b/* Xsources/Xawake/*}
           {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/clear_b Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start clear sleep_held Xsources/awake Xsources/Xstart_latch/upper Xsources/Xstart_latch/s3 VDDA}
+    stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
+          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 VDDA}
+    drive {Xsources/Xon1_b/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
+          {VSSA Xsources/Xon1_b/mid Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
-set right $units_right
+set steering {Xsources/XR1 Xsources/XD1 Xsources/XW1 Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2}
+set units {DUMMY1 Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7 Xsources/XU8 Xsources/XU4 DUMMY2}
+set unit_nets {VSSA Xsources/s1 Xsources/n5 Xsources/n6 Xsources/n7 Xsources/s2 VDDA source_gate}
+if {$with_comparator} { lappend unit_nets {} sleep_held ramp_reset }
+
+# Heights of the channels right of the spines, worked out ahead so that no logic channel shares
+# their height: the tracks of both sides meet in the spines' corridor.
+set ay 600
+set ramp_y [expr {$ay + 12800}]
+set steering_y [expr {$ramp_y + 7 * $track_pitch + 250}]
+set gate_y [expr {$steering_y + [row_height $steering 1] + 250}]
+set unit_ring_y [expr {$gate_y + 5 * $track_pitch + 400}]
+set units_top [expr {$unit_ring_y + 200 + [row_height $units 1]}]
+set unit_y [expr {$units_top + 400}]
+set bands [list $ramp_y [expr {$ramp_y + 7 * $track_pitch}] $gate_y [expr {$gate_y + 5 * $track_pitch}] \
+    $unit_y [expr {$unit_y + ([llength $unit_nets] - 1) * $track_pitch}]]
+
+set y 0
+set logic_right 0
 foreach {name patterns nets} $logic {
-    lassign [group $ax $y [members $patterns n] [members $patterns p] $nets] x1 y1 x2 y2
+    set nmos [members $patterns n]
+    set pmos [members $patterns p]
+    set base [expr {2 * $margin + max([row_height $nmos 0], [row_height $pmos 0]) + 200}]
+    for {set k 0} {$k < 400} {incr k} {
+        set lo [expr {$y + $base - 300}]
+        set hi [expr {$y + $base + [llength $nets] * $track_pitch + 300}]
+        set clear 1
+        foreach {b1 b2} $bands { if {$lo < $b2 && $b1 < $hi} { set clear 0 } }
+        if {$clear} break
+        incr y 100
+    }
+    lassign [group 0 $y $nmos $pmos $nets] x1 y1 x2 y2
     puts "group $name: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
-    set right [expr {max($right, $x2)}]
+    set logic_right [expr {max($logic_right, $x2)}]
     set y [expr {$y2 + 400}]
 }
-set top $y
+
+# RAMPS, STEERING AND SOURCE UNITS
+set spine_nets {VSSA VDDA Xsources/s1 Xsources/s2 Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/gate_ramp2
+    Xsources/gate_dump2 Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held}
+set spine_pitch 200
+set ax [expr {$logic_right + 1700 + [llength $spine_nets] * $spine_pitch}]
+lassign [draw_array $ax $ay] array_box ramp2_x ramp1_x reset_x reset_y
+set array_right [lindex $array_box 2]
+
+# Ramp channel under the steering row: ramp1 lowest, ramp2 over a VSSA track, the quiet steering nodes above.
+set ramp_tracks [tracks {ramp1 VSSA ramp2 {} Xsources/s2 Xsources/s1 Xsources/dump2_node Xsources/dump1_node} $ramp_y]
+set gap 300
+lassign [row $steering [expr {$ax + 600}] $steering_y 1 1] steering_right steering_terms
+set gate_tracks [tracks {VDDA Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2} $gate_y]
+stubs $steering_terms $gate_tracks $ramp_tracks 0
+
+# Source units in common-centroid order under one p-tap ring, each in its own well.
+lassign [row $units [expr {$ax + 200}] $units_top 0 1] units_right units_terms
+set gap 200
+ring p $ax $unit_ring_y [expr {$units_right + 200}] [expr {$units_top + 200}]
+set unit_tracks [tracks $unit_nets $unit_y]
+lappend units_terms [tie [expr {$ax + 60}] [expr {$units_top + 200}] VSSA]
+stubs $units_terms $unit_tracks {} 1
+
+# The comparator sits right of the array with its ramp2 input level with ramp2's middle strip.
+set extra_spines {}
+if {$with_comparator} {
+    set cx [expr {$array_right + 1000}]
+    set strip2 [expr {$ay + 2 * $pitch_y + 294}]
+    # drawn once in a scratch cell to read its pin heights
+    load comparator_probe -force
+    set probe [draw_comparator 0 0]
+    load core
+    cellname delete comparator_probe
+    set cy [expr {$strip2 - [lindex [dict get $probe ramp2] 0 1]}]
+    set comparator [draw_comparator $cx $cy]
+    puts "comparator: $comparator"
+}
 
 # SPINES
-# On the left of the groups, away from the ramps and the comparator.
+# Between the logic and the array, away from the ramps and the comparator.
 set spines {}
 set x [expr {$ax - 1300}]
-foreach net {VSSA VDDA Xsources/s1 Xsources/s2 Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/gate_ramp2 Xsources/gate_dump2
-             Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held} {
+foreach net $spine_nets {
     lappend spines [spine $net $x]
-    set x [expr {$x - 200}]
+    set x [expr {$x - $spine_pitch}]
 }
-set left [expr {$x - 200}]
 
 # ramp_reset from the array's corner up to the NOR
 lappend spines [spine ramp_reset $reset_x $reset_y]
@@ -713,6 +755,61 @@ paint_box metal1 [expr {$ramp1_x - 30}] [expr {$ay + 12000}] [expr {$ramp1_x + 3
 via1 $ramp1_x [dict get $ramp_tracks ramp1]
 lappend spines [list ramp2 $ramp2_x] [list ramp1 $ramp1_x]
 
+# COMPARATOR CONNECTIONS
+set labels {}
+if {$with_comparator} {
+    set pin_x [lindex [dict get $comparator ramp2] 0 0]
+
+    # ramp2 straight out of the middle strip, ramp1 down from its track on metal3
+    paint_box metal2 [expr {$ax + 4 * $pitch_x + 270}] [expr {$strip2 - 30}] $pin_x [expr {$strip2 + 30}]
+    set x [expr {[lindex $array_box 2] + 500}]
+    set y [lindex [dict get $comparator ramp1] 0 1]
+    set track [dict get $ramp_tracks ramp1]
+    via2 $x $track
+    paint_box metal3 [expr {$x - 30}] [expr {$y + 100}] [expr {$x + 30}] $track
+    via2 $x [expr {$y + 100}]
+    paint_box metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 100}]
+    paint_box metal2 $x [expr {$y - 30}] $pin_x [expr {$y + 30}]
+    lappend spines [list ramp1 $x]
+
+    # VSSA rail to the array's plane under the block's lower left corner
+    set rail [lindex [dict get $comparator VSSA] 0 1]
+    set y [expr {$cy - 200}]
+    set x [expr {[lindex $array_box 2] - 170}]
+    paint_box metal1 [expr {$pin_x + 100}] [expr {$y - 100}] [expr {$pin_x + 200}] $rail
+    paint_box metal1 [expr {$x - 50}] [expr {$y - 100}] [expr {$pin_x + 200}] [expr {$y + 100}]
+    via1 $x $y
+    via2 $x $y
+
+    # VDDA rail from the units' channel, down to a stack just above the block and on metal1 into the rail
+    lassign [lindex [dict get $comparator VDDA] 0] x rail
+    set edge [lindex [dict get $comparator bbox] 3]
+    set track [dict get $unit_tracks VDDA]
+    set y [expr {$edge + 300}]
+    via2 $x $track
+    via3 $x $track
+    paint_box metal4 [expr {$x - 30}] $y [expr {$x + 30}] $track
+    via3 $x $y
+    via2 $x $y
+    via1 $x $y
+    paint_box metal1 [expr {$x - 30}] $rail [expr {$x + 30}] $y
+    lappend spines [list VDDA $x]
+
+    # az and sleep_held drop from the units' channel onto the pins
+    foreach {net pin} {ramp_reset az sleep_held sleep_held} {
+        lassign [lindex [dict get $comparator $pin] 0] x y
+        set track [dict get $unit_tracks $net]
+        via2 $x $track
+        paint_box metal3 [expr {$x - 30}] [expr {$y - 110}] [expr {$x + 30}] $track
+        via2 $x [expr {$y - 60}]
+        lappend spines [list $net $x]
+    }
+    foreach net {ibias crossed} {
+        lassign [lindex [dict get $comparator $net] 0] x y
+        dict set labels $net [list $x [expr {$y - 60}]]
+    }
+}
+
 lines $spines
 
 # PORTS
@@ -724,13 +821,16 @@ foreach net $ports {
         lassign $channel list side
         if {[dict exists $list $net]} { set y [dict get $list $net]; break }
     }
-    if {$y eq ""} {
+    if {[dict exists $labels $net]} {
+        lassign [dict get $labels $net] x y
+    } elseif {$y eq ""} {
         if {$with_comparator} { error "port $net has no track" }
         continue
+    } else {
+        set xs [expr {[dict exists $side $net] ? [dict get $side $net] : {}}]
+        foreach spine $spines { if {[lindex $spine 0] eq $net} { lappend xs [lindex $spine 1] } }
+        set x [::tcl::mathfunc::min {*}$xs]
     }
-    set xs [dict get $side $net]
-    foreach spine $spines { if {[lindex $spine 0] eq $net} { lappend xs [lindex $spine 1] } }
-    set x [::tcl::mathfunc::min {*}$xs]
     box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
     label $net c metal2
     port make [incr index]
