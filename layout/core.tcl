@@ -441,7 +441,8 @@ proc group {x0 y0 nmos pmos nets} {
     return [list $x0 $y0 $right [expr {$ring_top + 200 + [llength $nets] * $track_pitch}]]
 }
 
-# Track lines, each over its terminals and the spines that reach it.
+# Track lines, each over its terminals and the spines that reach it. A spine may name the one
+# track height it reaches.
 proc lines {spines} {
     global channels
     foreach channel $channels {
@@ -449,8 +450,8 @@ proc lines {spines} {
         dict for {net y} $list {
             set xs [expr {[dict exists $side $net] ? [dict get $side $net] : {}}]
             foreach spine $spines {
-                lassign $spine name x
-                if {$name eq $net} { lappend xs $x }
+                lassign $spine name x only
+                if {$name eq $net && ($only eq "" || $only == $y)} { lappend xs $x }
             }
             if {[llength $xs] == 0} continue
             paint_box metal2 [expr {[::tcl::mathfunc::min {*}$xs] - 40}] [expr {$y - 20}] [expr {[::tcl::mathfunc::max {*}$xs] + 40}] [expr {$y + 20}]
@@ -753,7 +754,7 @@ paint_box metal3 [expr {$ramp2_x - 30}] $y [expr {$ramp2_x + 30}] [dict get $ram
 via2 $ramp2_x [dict get $ramp_tracks ramp2]
 paint_box metal1 [expr {$ramp1_x - 30}] [expr {$ay + 12000}] [expr {$ramp1_x + 30}] [expr {[dict get $ramp_tracks ramp1] + 26}]
 via1 $ramp1_x [dict get $ramp_tracks ramp1]
-lappend spines [list ramp2 $ramp2_x] [list ramp1 $ramp1_x]
+lappend spines [list ramp2 $ramp2_x [dict get $ramp_tracks ramp2]] [list ramp1 $ramp1_x [dict get $ramp_tracks ramp1]]
 
 # COMPARATOR CONNECTIONS
 set labels {}
@@ -770,7 +771,7 @@ if {$with_comparator} {
     via2 $x [expr {$y + 100}]
     paint_box metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 100}]
     paint_box metal2 $x [expr {$y - 30}] $pin_x [expr {$y + 30}]
-    lappend spines [list ramp1 $x]
+    lappend spines [list ramp1 $x [dict get $ramp_tracks ramp1]]
 
     # VSSA rail to the array's plane under the block's lower left corner
     set rail [lindex [dict get $comparator VSSA] 0 1]
@@ -793,7 +794,7 @@ if {$with_comparator} {
     via2 $x $y
     via1 $x $y
     paint_box metal1 [expr {$x - 30}] $rail [expr {$x + 30}] $y
-    lappend spines [list VDDA $x]
+    lappend spines [list VDDA $x $track]
 
     # az and sleep_held drop from the units' channel onto the pins
     foreach {net pin} {ramp_reset az sleep_held sleep_held} {
@@ -802,7 +803,7 @@ if {$with_comparator} {
         via2 $x $track
         paint_box metal3 [expr {$x - 30}] [expr {$y - 110}] [expr {$x + 30}] $track
         via2 $x [expr {$y - 60}]
-        lappend spines [list $net $x]
+        lappend spines [list $net $x $track]
     }
     foreach net {ibias crossed} {
         lassign [lindex [dict get $comparator $net] 0] x y
