@@ -495,7 +495,8 @@ proc spine {net x {y1 ""} {y2 ""}} {
 set pitch_x 2304
 set pitch_y 2400
 set strip 588
-set ballast_width 0
+set ballast_bottom 1700
+set ballast_top 1700
 
 proc unit {ux uy net i j} {
     global devices strip
@@ -542,7 +543,7 @@ proc unit {ux uy net i j} {
 }
 
 proc draw_array {ax ay} {
-    global pitch_x pitch_y strip drains ballast_width
+    global pitch_x pitch_y strip ballast_bottom ballast_top
     set x2 [expr {$ax + 5 * $pitch_x}]
     set y2 [expr {$ay + 5 * $pitch_y}]
     paint_box metal3 [expr {$ax - 400}] [expr {$ay - 400}] [expr {$x2 + 400}] [expr {$y2 + 400}]
@@ -597,11 +598,27 @@ proc draw_array {ax ay} {
     paint_box metal2 [expr {$right - 30}] [expr {$ay + $pitch_y + 264}] [expr {$right + 30}] [expr {$ay + 3 * $pitch_y + 324}]
     paint_box metal2 [expr {$left - 30}] [expr {$ay + $pitch_y + 264}] [expr {$left + 30}] [expr {$y2 + 200}]
 
-    # Ballast: ramp2's left column widened under the dummies, sized from the extracted core so
-    # that ramp2 carries eight times ramp1's wiring.
-    if {$ballast_width > 0} {
-        paint_box metal2 [expr {$left - 30}] [expr {$ay + $pitch_y + 264}] [expr {$left + 30 + $ballast_width}] [expr {$ay + 3 * $pitch_y + 324}]
+    # Ballast: metal2 plates on ramp2 between a metal1 plate and the plane, both on VSSA, under
+    # the dummy rows. ramp2 must carry eight times ramp1's wiring and seven times the comparator's
+    # input, so the plates' height is set from the ramps' slopes on the extracted core.
+    set gaps [list [expr {$ax + 270}] [expr {$ax + 2 * $pitch_x + 200}] [expr {$ax + 2 * $pitch_x + 1000}] [expr {$ax + 5 * $pitch_x - 300}]]
+    foreach {y1 height} [list [expr {$ay + 600}] $ballast_bottom [expr {$ay + 4 * $pitch_y + 400}] $ballast_top] {
+        if {$height <= 0} continue
+        set y2b [expr {$y1 + $height}]
+        set spans [expr {$y1 > $ay + $pitch_y ? $gaps : [list [lindex $gaps 0] [lindex $gaps 3]]}]
+        foreach {x1 x2b} $spans {
+            paint_box metal2 $x1 $y1 $x2b $y2b
+            paint_box metal1 $x1 [expr {$y1 - 300}] $x2b $y2b
+            for {set x [expr {$x1 + 400}]} {$x < $x2b - 100} {incr x 600} {
+                # none beside ramp2's column, which rises through the plates
+                if {abs($x - $right) < 200} continue
+                via1 $x [expr {$y1 - 150}]
+                via2 $x [expr {$y1 - 150}]
+            }
+        }
     }
+    paint_box metal2 [expr {$left - 30}] [expr {$ay + 600}] [expr {$left + 30}] [expr {$ay + $pitch_y + 264}]
+    paint_box metal2 [expr {$right - 30}] [expr {$ay + 3 * $pitch_y + 264}] [expr {$right + 30}] [expr {$ay + 4 * $pitch_y + 400 + max($ballast_top, 100)}]
 
     # ramp1 from the centre unit's drain, up under the middle column
     set x [expr {$ax + 2 * $pitch_x + 300}]
@@ -650,7 +667,7 @@ set logic {
     drive {Xsources/Xon1_b/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
           {VSSA Xsources/Xon1_b/mid Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
-set steering {Xsources/XR1 Xsources/XD1 Xsources/XW1 Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2}
+set steering {Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2 Xsources/XW1 Xsources/XD1 Xsources/XR1}
 set units {DUMMY1 Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7 Xsources/XU8 Xsources/XU4 DUMMY2}
 set unit_nets {VSSA Xsources/s1 Xsources/n5 Xsources/n6 Xsources/n7 Xsources/s2 VDDA source_gate}
 if {$with_comparator} { lappend unit_nets {} sleep_held ramp_reset }
@@ -769,7 +786,7 @@ if {$with_comparator} {
     via2 $x $track
     paint_box metal3 [expr {$x - 30}] [expr {$y + 100}] [expr {$x + 30}] $track
     via2 $x [expr {$y + 100}]
-    paint_box metal2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 100}]
+    paint_box metal2 [expr {$x - 50}] [expr {$y - 30}] [expr {$x + 50}] [expr {$y + 100}]
     paint_box metal2 $x [expr {$y - 30}] $pin_x [expr {$y + 30}]
     lappend spines [list ramp1 $x [dict get $ramp_tracks ramp1]]
 
