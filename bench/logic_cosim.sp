@@ -43,10 +43,12 @@ Xclear_inv clear 0 0 vdda vdda clear_n sky130_fd_sc_hd__inv_1
 Xstart_latch start vdda clear_n 0 0 vdda vdda started sky130_fd_sc_hd__dfrtp_1
 Xstop_latch stop vdda clear_n 0 0 vdda vdda stopped sky130_fd_sc_hd__dfrtp_1
 Xcross_latch cross vdda started 0 0 vdda vdda crossed sky130_fd_sc_hd__dfrtp_1
+* Every stop here follows its start or comes alone, so the arbiter's output stays low.
+Vstop_first stop_first 0 0
 
 * LOGIC
-Xlogic clk rst_n sleep started stopped crossed clear sleep_held
-+ code0 code1 code2 code3 code4 code5 code6 code7 valid over ready vpwr 0 figslope_logic
+Xlogic clk rst_n sleep started stopped crossed stop_first clear sleep_held
++ code0 code1 code2 code3 code4 code5 code6 code7 valid over early ready vpwr 0 figslope_logic
 
 * LOADS
 Cclear clear 0 10f
@@ -61,6 +63,7 @@ Ccode6 code6 0 5f
 Ccode7 code7 0 5f
 Cvalid valid 0 5f
 Cover over 0 5f
+Cearly early 0 5f
 Cready ready 0 5f
 
 .control

@@ -27,7 +27,7 @@ Vstop stop_src 0 PULSE(0 {vdd} 1.8n 50p 50p 1.95n 4n)
 Rstop stop_src stop 50
 
 * MACRO
-XDUT start stop clk rst_n sleep code0 code1 code2 code3 code4 code5 code6 code7 valid over ready
+XDUT start stop clk rst_n sleep code0 code1 code2 code3 code4 code5 code6 code7 valid over early ready
 + VDDA 0 VPWR 0 figslope
 
 .control

@@ -26,7 +26,7 @@ Vstop stop_src 0 PWL(0 0 {ta+dt} 0 {ta+dt+e} {vdd} {ta+dt+w} {vdd} {ta+dt+w+e} 0
 Rstop stop_src stop 50
 
 * MACRO
-XDUT start stop clk rst_n sleep code0 code1 code2 code3 code4 code5 code6 code7 valid over ready
+XDUT start stop clk rst_n sleep code0 code1 code2 code3 code4 code5 code6 code7 valid over early ready
 + VDDA 0 VPWR 0 figslope
 
 * OUTPUT LOADS
@@ -40,6 +40,7 @@ Cl6 code6 0 5f
 Cl7 code7 0 5f
 Clv valid 0 5f
 Clo over 0 5f
+Cle early 0 5f
 Clr ready 0 5f
 
 * SIMULATION

@@ -6,9 +6,11 @@ module figslope_ctrl (
   input  logic       started,
   input  logic       stopped,
   input  logic       crossed,
+  input  logic       stop_first,
   output logic [7:0] code,
   output logic       valid,
   output logic       over,
+  output logic       early,
   output logic       ready,
   output logic       clear,
   output logic       sleep_flag
@@ -35,11 +37,18 @@ module figslope_ctrl (
   logic [1:0] started_sync;
   logic [1:0] stopped_sync;
   logic [1:0] crossed_sync;
+  logic [1:0] first_sync;
   logic       start_seen;
   logic       stop_seen;
   logic       cross_seen;
+  logic       first_seen;
   logic       finish;
+  logic       abort;
   logic       hold;
+  logic       clear_rise;   // clear as the rising edge sets it
+  logic       clear_fall;   // clear_rise half a clock later
+  logic       shift;        // clear falls on the falling edge
+  logic       armed;
 
   // ASYNCHRONOUS HOLD
   // The sleep pin and the reset force SLEEP without a clock, so a pulse of any width
@@ -64,16 +73,25 @@ module figslope_ctrl (
       started_sync <= 2'b00;
       stopped_sync <= 2'b00;
       crossed_sync <= 2'b00;
+      first_sync   <= 2'b00;
     end else begin
       started_sync <= {started_sync[0], started};
       stopped_sync <= {stopped_sync[0], stopped};
       crossed_sync <= {crossed_sync[0], crossed};
+      first_sync   <= {first_sync[0], stop_first};
     end
   end
 
   assign start_seen = started_sync[1];
   assign stop_seen  = stopped_sync[1];
   assign cross_seen = crossed_sync[1];
+  assign first_seen = first_sync[1];
+
+  // STOP BEFORE START
+  // The core's arbiter raises stop_first when the stop latch fired ahead of the start latch,
+  // as it does when clear falls between a start edge and its stop edge. Such a conversion
+  // ends in RESET with no code. A stop with no start behind it is left to the lone-stop rule.
+  assign abort = first_seen && ((state == ARMED && start_seen) || state == CONVERT);
 
   // SEQUENCE
   always_ff @(posedge clk or posedge hold) begin
@@ -82,8 +100,14 @@ module figslope_ctrl (
       phase_count <= 4'd0;
       count       <= 7'd0;
       lone_count  <= 2'd0;
-      clear       <= 1'b1;
-      ready       <= 1'b0;
+      clear_rise  <= 1'b1;
+      armed       <= 1'b0;
+    end else if (abort) begin
+      state       <= RESET;
+      phase_count <= 4'd0;
+      lone_count  <= 2'd0;
+      clear_rise  <= 1'b1;
+      armed       <= 1'b0;
     end else begin
       case (state)
         SLEEP: begin
@@ -93,9 +117,9 @@ module figslope_ctrl (
 
         WAKE: begin
           if (phase_count == WAKE_LAST) begin
-            state <= ARMED;
-            clear <= 1'b0;
-            ready <= 1'b1;
+            state      <= ARMED;
+            clear_rise <= 1'b0;
+            armed      <= 1'b1;
           end else begin
             phase_count <= phase_count + 4'd1;
           end
@@ -108,14 +132,14 @@ module figslope_ctrl (
             state      <= CONVERT;
             count      <= 7'd1;
             lone_count <= 2'd0;
-            ready      <= 1'b0;
+            armed      <= 1'b0;
           end else if (stop_seen) begin
             if (lone_count == LONE_LAST) begin
               state       <= RESET;
               phase_count <= 4'd0;
               lone_count  <= 2'd0;
-              clear       <= 1'b1;
-              ready       <= 1'b0;
+              clear_rise  <= 1'b1;
+              armed       <= 1'b0;
             end else begin
               lone_count <= lone_count + 2'd1;
             end
@@ -128,7 +152,7 @@ module figslope_ctrl (
           if (finish) begin
             state       <= RESET;
             phase_count <= 4'd0;
-            clear       <= 1'b1;
+            clear_rise  <= 1'b1;
           end else begin
             count <= count + 7'd1;
           end
@@ -136,9 +160,9 @@ module figslope_ctrl (
 
         RESET: begin
           if (phase_count == RESET_LAST) begin
-            state <= ARMED;
-            clear <= 1'b0;
-            ready <= 1'b1;
+            state      <= ARMED;
+            clear_rise <= 1'b0;
+            armed      <= 1'b1;
           end else begin
             phase_count <= phase_count + 4'd1;
           end
@@ -147,27 +171,49 @@ module figslope_ctrl (
         default: begin
           state       <= WAKE;
           phase_count <= 4'd0;
-          clear       <= 1'b1;
-          ready       <= 1'b0;
+          clear_rise  <= 1'b1;
+          armed       <= 1'b0;
         end
       endcase
     end
   end
 
+  // CLEAR RELEASE
+  // Free-running start and stop keep their phase to clk, so after each abort clear's fall
+  // moves by half a clock to the other side of the start edge. shift is kept through sleep,
+  // as the clocks' phase is. It toggles only as clear_rise rises with clear_fall low, so
+  // clear does not glitch.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)     shift <= 1'b0;
+    else if (abort) shift <= ~shift;
+  end
+
+  always_ff @(negedge clk or posedge hold) begin
+    if (hold) clear_fall <= 1'b1;
+    else      clear_fall <= clear_rise;
+  end
+
+  assign clear = clear_rise | (shift & clear_fall);
+  assign ready = armed & ~clear;
+
   // RESULT
-  // Kept through sleep, so over and code stand until the next conversion.
-  assign finish = (state == CONVERT) && (cross_seen || count == OVER_COUNT);
+  // Kept through sleep, so over, early and code stand until the next conversion.
+  assign finish = (state == CONVERT) && !abort && (cross_seen || count == OVER_COUNT);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code  <= 8'd0;
       over  <= 1'b0;
+      early <= 1'b0;
       valid <= 1'b0;
     end else begin
       valid <= finish;
       if (finish) begin
-        over <= !cross_seen;
-        code <= cross_seen ? {1'b0, count} : 8'hff;
+        over  <= !cross_seen;
+        early <= 1'b0;
+        code  <= cross_seen ? {1'b0, count} : 8'hff;
+      end else if (abort) begin
+        early <= 1'b1;
       end
     end
   end

@@ -8,26 +8,28 @@ module figslope_ctrl_reset_tb;
   logic       started = 1'b0;
   logic       stopped = 1'b0;
   logic       crossed = 1'b0;
+  logic       stop_first = 1'b0;
   logic [7:0] code;
   logic       valid;
   logic       over;
+  logic       early;
   logic       ready;
   logic       clear;
   logic       sleep_flag;
 
   figslope_ctrl dut (
-    .clk, .rst_n, .sleep, .started, .stopped, .crossed,
-    .code, .valid, .over, .ready, .clear, .sleep_flag
+    .clk, .rst_n, .sleep, .started, .stopped, .crossed, .stop_first,
+    .code, .valid, .over, .early, .ready, .clear, .sleep_flag
   );
 
   int unknown_outputs = 0;
   int samples = 0;
 
   task automatic sample(input string where);
-    logic [12:0] outputs;
-    outputs = {code, valid, over, ready, clear, sleep_flag};
+    logic [13:0] outputs;
+    outputs = {code, valid, over, early, ready, clear, sleep_flag};
     samples++;
-    for (int i = 0; i < 13; i++) begin
+    for (int i = 0; i < 14; i++) begin
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown_outputs++;
         $display("unknown output bit %0d %s at %0t", i, where, $time);
@@ -63,6 +65,16 @@ module figslope_ctrl_reset_tb;
     stopped = 1'b0;
     crossed = 1'b0;
     run_clocks(6, "after the code");
+
+    // a stop ahead of its start, which ends in early
+    #1 stopped = 1'b1;
+    stop_first = 1'b1;
+    #0.1 started = 1'b1;
+    run_clocks(8, "after a stop ahead of start");
+    started = 1'b0;
+    stopped = 1'b0;
+    stop_first = 1'b0;
+    run_clocks(6, "after the early");
 
     // sleep and a second reset
     #1 sleep = 1'b1;

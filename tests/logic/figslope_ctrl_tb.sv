@@ -14,17 +14,19 @@ module figslope_ctrl_tb;
   logic       started = 1'b0;
   logic       stopped = 1'b0;
   logic       crossed = 1'b0;
+  logic       stop_first = 1'b0;
   logic [7:0] code;
   logic       valid;
   logic       over;
+  logic       early;
   logic       ready;
   logic       clear;
   logic       sleep_flag;
   logic       sleep_held;
 
   figslope_ctrl dut (
-    .clk, .rst_n, .sleep, .started, .stopped, .crossed,
-    .code, .valid, .over, .ready, .clear, .sleep_flag
+    .clk, .rst_n, .sleep, .started, .stopped, .crossed, .stop_first,
+    .code, .valid, .over, .early, .ready, .clear, .sleep_flag
   );
 
   assign sleep_held = sleep | sleep_flag;
@@ -46,9 +48,12 @@ module figslope_ctrl_tb;
   // CORE MODEL
   // Edge latches that clear holds low, and a crossing at 129 dT plus the comparator delay
   // after the start latch. A start within settle_ns of the end of power-down sees the
-  // current still off, so its crossing comes far too early.
+  // current still off, so its crossing comes far too early. The order arbiter judges the
+  // pin edges, as the drawn latches are twins; start_delay and stop_delay only skew the
+  // outputs to the logic.
   real start_delay = 0.15;          // latch clock to output, ns
   real stop_delay  = 0.15;
+  real order_delay = 0.6;           // arbiter, after the stop latch
   real cross_delay = 10.0;          // comparator delay
   real settle_ns   = 40.0;
   real started_at  = 0.0;
@@ -58,13 +63,16 @@ module figslope_ctrl_tb;
   int  frame       = 0;             // bumped by clear and power-down to cancel a crossing
   logic start_pin  = 1'b0;
   logic stop_pin   = 1'b0;
+  bit   start_taken = 1'b0;         // start edge caught since clear fell
 
   always @(posedge clear or posedge sleep_held) begin
     frame++;
     if (clear) begin
-      started = 1'b0;
-      stopped = 1'b0;
-      crossed = 1'b0;
+      started     = 1'b0;
+      stopped     = 1'b0;
+      crossed     = 1'b0;
+      stop_first  = 1'b0;
+      start_taken = 1'b0;
     end
   end
 
@@ -90,6 +98,7 @@ module figslope_ctrl_tb;
   always @(posedge start_pin) begin
     if (!clear && !started) begin
       automatic int this_frame = frame;
+      start_taken = 1'b1;
       #(start_delay);
       if (!clear && this_frame == frame) begin
         started_at = $realtime;
@@ -102,20 +111,28 @@ module figslope_ctrl_tb;
   always @(posedge stop_pin) begin
     if (!clear && !stopped) begin
       automatic int this_frame = frame;
+      automatic bit first = !start_taken;
       #(stop_delay);
       if (!clear && this_frame == frame) begin
         stopped_at = $realtime;
         stopped    = 1'b1;
         if (started) schedule_crossing();
+        if (first) begin
+          #(order_delay);
+          if (!clear && this_frame == frame) stop_first = 1'b1;
+        end
       end
     end
   end
 
   // OUTPUT MONITOR
   // Every valid must carry the count from started to crossed within one clock, or over
-  // with 255, and nothing may change code or over without valid.
+  // with 255, and nothing may change code or over without valid. early may rise without
+  // valid and falls only with one.
   int   valids      = 0;
   int   overs       = 0;
+  int   earlies     = 0;
+  bit   early_before = 1'b0;
   int   edges       = 0;
   bit   pending     = 1'b0;       // a crossing that the logic has still to report
   real  expect_code = 0.0;
@@ -137,11 +154,14 @@ module figslope_ctrl_tb;
       held_code    = 8'd0;
       held_over    = 1'b0;
       valid_before = 1'b0;
+      early_before = 1'b0;
       pending      = 1'b0;
     end else begin
+      if (early && !early_before) earlies++;
       if (valid) begin
         valids++;
         check(!valid_before, "valid longer than one clock");
+        check(!early, "early with valid");
         if (over) begin
           overs++;
           check(code == 8'hff, $sformatf("over with code %0d", code));
@@ -156,8 +176,10 @@ module figslope_ctrl_tb;
         held_over = over;
       end else begin
         check(code == held_code && over == held_over, "code or over changed without valid");
+        check(early || !early_before, "early fell without valid");
       end
       valid_before = valid;
+      early_before = early;
     end
     check(!(ready && clear), "ready with clear");
     check(!sleep_flag || clear, "sleep_flag without clear");
@@ -237,9 +259,11 @@ module figslope_ctrl_tb;
   endfunction
 
   // Wake from a falling edge of the sleep pin or of the reset: sleep_flag must fall at the
-  // second clock edge and ready rise at the twelfth.
+  // second clock edge and ready rise at the twelfth, or half a clock later once clear's
+  // release has moved to the falling edge.
   task automatic check_wake(input string where);
     int from = edges;
+    int ready_want = dut.shift ? 13 : 12;
     int flag_edge = -1;
     int ready_edge = -1;
     int n = 0;
@@ -250,7 +274,46 @@ module figslope_ctrl_tb;
       if (ready && ready_edge < 0) ready_edge = edges - from;
     end
     check(flag_edge == 2, $sformatf("sleep_flag fell at edge %0d %s", flag_edge, where));
-    check(ready_edge == 12, $sformatf("ready rose at edge %0d %s", ready_edge, where));
+    check(ready_edge == ready_want, $sformatf("ready rose at edge %0d %s", ready_edge, where));
+  endtask
+
+  // Phase of clear's last fall after a rising clock edge, which come at 2 ns + 4k ns.
+  real released_at = 0.0;
+
+  always @(negedge clear) released_at = $realtime;
+
+  function automatic real release_phase();
+    real offset = released_at - PERIOD / 2;
+    return offset - PERIOD * $floor(offset / PERIOD);
+  endfunction
+
+  function automatic real wrap(input real phase);
+    return phase - PERIOD * $floor(phase / PERIOD);
+  endfunction
+
+  // Start and stop as two free-running clocks of one period, stop later by interval. Every
+  // code given meanwhile must match the interval at the pins.
+  task automatic free_run(input real start_phase, input real interval, input int periods,
+                          input string where);
+    bit running = 1'b1;
+    real intended = (STRETCH * interval + cross_delay) / PERIOD;
+    @(posedge clk);
+    #(start_phase);
+    fork
+      begin
+        repeat (periods) begin
+          pulse_start_stop(interval, 1'b1, 1'b1);
+          #(PERIOD - interval - 2.0);
+        end
+        running = 1'b0;
+      end
+      while (running) begin
+        @(negedge clk);
+        if (valid)
+          check(!over && (real'(code) - intended <= 1.0) && (intended - real'(code) <= 1.0),
+                $sformatf("code %0d for an interval of %0.3f clocks %s", code, intended, where));
+      end
+    join
   endtask
 
   // WATCHDOG
@@ -479,8 +542,67 @@ module figslope_ctrl_tb;
     check(valids == codes_before, "valid from a conversion cut by reset");
     convert(1.0, 0.5, "after reset in CONVERT");
 
-    // coverage of the run itself
     check(valids == 381, $sformatf("%0d codes of 381", valids));
+
+    // start ahead of stop by 0.1 ns: a code, and early stays low
+    for (int i = 0; i < 6; i++) begin
+      cross_delay = random_ns(2.0, 15.0);
+      convert(0.1, 0.4 + 0.6 * i, "with start 0.1 ns ahead of stop");
+      check(!early && !stop_first, "early from a start ahead of stop");
+    end
+
+    // stop ahead of start by 0.1 ns: no code, early, and clear's fall moves by half a clock
+    for (int i = 0; i < 6; i++) begin
+      automatic real phase_before;
+      automatic real moved;
+      automatic int  earlies_before = earlies;
+      cross_delay = random_ns(9.0, 15.0);
+      codes_before = valids;
+      wait_ready(200, "before a stop ahead of start");
+      phase_before = release_phase();
+      @(posedge clk);
+      #(0.5 + 0.55 * i);
+      fork
+        pulse_start_stop(0.0, 1'b0, 1'b1);
+        begin
+          #0.1;
+          pulse_start_stop(0.0, 1'b1, 1'b0);
+        end
+      join
+      repeat (20) @(negedge clk);
+      wait_ready(60, "after a stop ahead of start");
+      check(valids == codes_before, "valid from a stop ahead of start");
+      check(early && earlies == earlies_before + 1, "no early from a stop ahead of start");
+      moved = wrap(release_phase() - phase_before);
+      check(moved > PERIOD / 2 - 0.01 && moved < PERIOD / 2 + 0.01,
+            $sformatf("clear's fall moved by %0.3f ns after an early", moved));
+
+      // the next good conversion clears early
+      cross_delay = random_ns(2.0, 15.0);
+      convert(random_ns(0.1, 1.5), 0.3 + 0.5 * i, "after an early");
+      check(!early, "early left set by a good conversion");
+    end
+
+    // free-running start and stop 1.25 ns apart: clear's fall first between a start edge and
+    // its stop edge, which costs one early, then at a phase that costs none
+    for (int i = 0; i < 2; i++) begin
+      automatic int  earlies_before = earlies;
+      automatic int  valids_before;
+      automatic real lead = (i == 0) ? -0.5 : 0.5;   // start edge to clear's fall
+      cross_delay = 10.0;
+      wait_ready(200, "before the free-running pair");
+      valids_before = valids;
+      free_run(wrap(release_phase() + lead), 1.25, 160, $sformatf("free-running, case %0d", i));
+      repeat (80) @(posedge clk);
+      check(earlies - earlies_before == 1 - i,
+            $sformatf("%0d earlies from free-running case %0d", earlies - earlies_before, i));
+      check(valids - valids_before >= 3,
+            $sformatf("%0d codes from free-running case %0d", valids - valids_before, i));
+      check(!early, $sformatf("early left set in free-running case %0d", i));
+    end
+
+    // coverage of the run itself
+    check(earlies == 7, $sformatf("%0d earlies of 7", earlies));
     $display("checks run: %0d, codes: %0d", checks, valids);
     $display("failures = %0d", failures);
     $finish;
