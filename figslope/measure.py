@@ -166,7 +166,61 @@ def wake_figures(waves):
     return figures, [f"wake crossing {conversions.outputs[0] * 1e9:.3f} ns, settled {conversions.outputs[1] * 1e9:.3f} ns"]
 
 
-BENCHES = {"convert": convert_figures, "mismatch": mismatch_figures, "wake": wake_figures}
+def freerun_figures(waves, limit_lsb=9):
+    """Codes of free-running start and stop, one phase after each release of the reset.
+
+    A code is wrong when it lies more than limit_lsb from 129 dT / 4 ns, the function rows'
+    envelope. A phase's valid codes are those after its last early flag.
+    """
+    for name in ("time", "start", "stop", "rst_n", "valid", "early"):
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+    time = waves["time"]
+    threshold = 0.5 * np.max(waves["start"])
+    releases = crossings(time, waves["rst_n"], threshold)
+    if releases.size != 2:
+        raise MeasureError(f"freerun needs two releases of the reset, found {releases.size}")
+    resets = crossings(time, waves["rst_n"], threshold, rising=False)
+    ends = [first_after(np.append(resets, time[-1]), release, "reset") for release in releases]
+
+    bits = []
+    for index in range(CODE_BITS):
+        name = f"code{index}"
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+        bits.append(waves[name])
+    moments, codes = sample_codes(time, bits, waves["valid"], threshold)
+    starts = crossings(time, waves["start"], threshold)
+    stops = crossings(time, waves["stop"], threshold)
+    earlies = crossings(time, waves["early"], threshold)
+
+    figures, report, errors = {}, [], []
+    for label, release, end in zip("ab", releases, ends):
+        inside = starts[(starts > release) & (starts < end)]
+        if inside.size == 0:
+            raise MeasureError(f"no start edge in phase {label}")
+        interval = np.median([first_after(stops, start, "stop") - start for start in inside])
+        flags = earlies[(earlies > release) & (earlies < end)]
+        taken = (moments > release) & (moments < end)
+        after = flags[-1] if flags.size else release
+        phase_errors = code_errors(codes[taken], np.full(np.sum(taken), interval))
+        errors.extend(phase_errors)
+        figures[f"valid_codes_{label}"] = int(np.sum(taken & (moments > after)))
+        figures[f"earlies_{label}"] = flags.size
+        report.append(f"phase {label}: dt={interval * 1e12:.1f}ps ideal={STRETCH * interval / CLOCK:.2f} "
+                      f"early at {' '.join(f'{flag * 1e9:.1f}' for flag in flags) or 'none'} ns")
+        report += [f"phase {label}: code={code:3d} at {moment * 1e9:8.1f} ns"
+                   for code, moment in zip(codes[taken], moments[taken])]
+    if not errors:
+        raise MeasureError("no valid code in either phase")
+    errors = np.abs(errors)
+    figures["code_error_lsb"] = np.max(errors)
+    figures["wrong_codes"] = int(np.sum(errors > limit_lsb))
+    return figures, report
+
+
+BENCHES = {"convert": convert_figures, "mismatch": mismatch_figures, "wake": wake_figures,
+           "freerun": freerun_figures}
 
 
 def main(argv):

@@ -9,25 +9,26 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # PORT LOADS
-set async_inputs [get_ports {started stopped crossed sleep rst_n}]
+set async_inputs [get_ports {started stopped crossed stop_first sleep rst_n}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $async_inputs
 set_load 0.01 [all_outputs]
 
 # OUTPUTS
-# code, valid, over and ready are taken on the next rising edge of clk outside the macro, which
-# is left a quarter period. clear and sleep_flag drive the core, which has no clock, and take
-# the same budget.
+# code, valid, over, early and ready are taken on the next rising edge of clk outside the macro,
+# which is left a quarter period. clear and sleep_flag drive the core, which has no clock, and
+# take the same budget. clear's delayed fall is launched by the falling edge, so it has half a
+# period less.
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# started, stopped and crossed come from the core's latches at any phase of clk and are
+# started, stopped, crossed and stop_first come from the core at any phase of clk and are
 # taken only by the first stage of a two-register synchroniser. The wire to that stage is
 # bounded to half a period, so most of the period is left for the stage to resolve.
 # The zero input delay only gives these paths a start clock, so none is left unconstrained.
 set_input_delay -clock clk 0.0 $async_inputs
-set_max_delay -ignore_clock_latency 2.0 -from [get_ports {started stopped crossed}]
-set_false_path -hold -from [get_ports {started stopped crossed}]
+set_max_delay -ignore_clock_latency 2.0 -from [get_ports {started stopped crossed stop_first}]
+set_false_path -hold -from [get_ports {started stopped crossed stop_first}]
 
 # sleep and rst_n set or clear registers without the clock. On the first edges after release
 # sleep_meta is still high, so every register that they hold loads its held value again, but

@@ -233,3 +233,83 @@ def test_main_fails_on_a_truncated_file(tmp_path, capsys):
     path.write_bytes(path.read_bytes()[:100000])
     assert measure.main(["measure", "convert", str(path)]) == 1
     assert "truncated" in capsys.readouterr().err
+
+
+# FREE-RUNNING START AND STOP
+def freerun_waves(phase_codes, early_at, step=0.025):
+    """Two phases of 400 ns, each after a release of the reset, with start and stop 1.25 ns
+    apart every 4 ns and each (time, code) strobed by valid."""
+    level, edge = 1.8, 0.05 * NS
+    time = np.arange(0, 800 * NS, step * NS)
+    releases = np.array([10.0, 410.0]) * NS
+    starts = np.concatenate([release + 20 * NS + 4 * NS * np.arange(90) for release in releases])
+    strobes = [at * NS for at, _ in phase_codes]
+    waves = {
+        "time": time,
+        "start": pulse_train(time, starts, 2 * NS, edge, level),
+        "stop": pulse_train(time, starts + 1.25 * NS, 2 * NS, edge, level),
+        "rst_n": pulse_train(time, releases, 380 * NS, edge, level),
+        "valid": pulse_train(time, strobes, 4 * NS, edge, level),
+        "early": pulse_train(time, [at * NS for at in early_at], 40 * NS, edge, level),
+    }
+    for bit in range(8):
+        wave = np.zeros_like(time)
+        for index, (at, code) in enumerate(phase_codes):
+            if code >> bit & 1:
+                end = strobes[index + 1] if index + 1 < len(strobes) else time[-1] + 1
+                wave[(time >= at * NS) & (time < end)] = level
+        waves[f"code{bit}"] = wave
+    return waves
+
+
+def test_freerun_known_answer(tmp_path):
+    codes = [(150.0, 44), (300.0, 45), (550.0, 44), (700.0, 44)]
+    path = tmp_path / "freerun.raw"
+    write_raw(path, freerun_waves(codes, early_at=[60.0]))
+    figures, report = measure.freerun_figures(read_raw(path))
+    assert figures["valid_codes_a"] == 2
+    assert figures["valid_codes_b"] == 2
+    assert figures["earlies_a"] == 1
+    assert figures["earlies_b"] == 0
+    assert figures["code_error_lsb"] == pytest.approx(45 - 129 * 1.25 / 4, abs=1e-6)
+    assert figures["wrong_codes"] == 0
+    assert len(report) == 6
+
+
+def test_freerun_counts_a_code_from_a_stop_ahead_of_start():
+    codes = [(40.0, 4), (150.0, 44), (300.0, 44), (550.0, 44), (700.0, 44)]
+    figures, _ = measure.freerun_figures(freerun_waves(codes, early_at=[]))
+    assert figures["wrong_codes"] == 1
+    assert figures["code_error_lsb"] == pytest.approx(129 * 1.25 / 4 - 4, abs=1e-6)
+    assert figures["valid_codes_a"] == 3
+
+
+def test_freerun_codes_before_early_are_not_counted():
+    codes = [(150.0, 44), (300.0, 44), (550.0, 44), (700.0, 44)]
+    figures, _ = measure.freerun_figures(freerun_waves(codes, early_at=[200.0]))
+    assert figures["valid_codes_a"] == 1
+
+
+def test_freerun_needs_both_phases_and_every_vector():
+    codes = [(150.0, 44), (300.0, 44), (550.0, 44), (700.0, 44)]
+    waves = freerun_waves(codes, early_at=[60.0])
+    single = dict(waves, rst_n=np.where(waves["time"] > 10 * NS, 1.8, 0.0))
+    with pytest.raises(MeasureError, match="two releases"):
+        measure.freerun_figures(single)
+    del waves["early"]
+    with pytest.raises(MeasureError, match="early"):
+        measure.freerun_figures(waves)
+
+
+def test_freerun_without_codes_fails():
+    with pytest.raises(MeasureError, match="no valid code"):
+        measure.freerun_figures(freerun_waves([], early_at=[]))
+
+
+def test_main_fails_on_a_garbled_freerun_file(tmp_path, capsys):
+    codes = [(150.0, 44), (300.0, 44), (550.0, 44), (700.0, 44)]
+    path = tmp_path / "freerun.raw"
+    write_raw(path, freerun_waves(codes, early_at=[60.0]))
+    path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:"))
+    assert measure.main(["measure", "freerun", str(path)]) == 1
+    assert "freerun" in capsys.readouterr().err
