@@ -16,10 +16,18 @@ set_load 0.01 [all_outputs]
 # OUTPUTS
 # code, valid, over, early and ready are taken on the next rising edge of clk outside the macro,
 # which is left a quarter period. clear and sleep_flag drive the core, which has no clock, and
-# take the same budget. clear's delayed fall is launched by the falling edge, so it has half a
-# period less.
+# take the same budget.
 set_output_delay -clock clk -max 1.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# clear's delayed fall is launched by the falling edge of clk. It gets the same budget from
+# that edge, through a virtual clock half a period behind clk, and is kept out of the checks
+# against the rising edge, which would leave it half a period.
+create_clock -name clk_half -period 4.0 -waveform {2.0 4.0}
+set_output_delay -clock clk_half -max 1.0 [get_ports clear] -add_delay
+set_output_delay -clock clk_half -min 0.0 [get_ports clear] -add_delay
+set_false_path -rise_from [get_clocks clk] -to [get_clocks clk_half]
+set_false_path -fall_from [get_clocks clk] -through [get_ports clear] -rise_to [get_clocks clk]
 
 # ASYNCHRONOUS INPUTS
 # started, stopped, crossed and stop_first come from the core at any phase of clk and are

@@ -49,6 +49,7 @@ module figslope_ctrl (
   logic       clear_fall;   // clear_rise half a clock later
   logic       shift;        // clear falls on the falling edge
   logic       armed;
+  logic       armed_late;   // armed one clock later
 
   // ASYNCHRONOUS HOLD
   // The sleep pin and the reset force SLEEP without a clock, so a pulse of any width
@@ -181,8 +182,8 @@ module figslope_ctrl (
   // CLEAR RELEASE
   // Free-running start and stop keep their phase to clk, so after each abort clear's fall
   // moves by half a clock to the other side of the start edge. shift is kept through sleep,
-  // as the clocks' phase is. It toggles only as clear_rise rises with clear_fall low, so
-  // clear does not glitch.
+  // as the clocks' phase is. It toggles only as clear_rise rises with clear_fall low and
+  // armed falls, so neither clear nor ready glitches.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)     shift <= 1'b0;
     else if (abort) shift <= ~shift;
@@ -194,7 +195,15 @@ module figslope_ctrl (
   end
 
   assign clear = clear_rise | (shift & clear_fall);
-  assign ready = armed & ~clear;
+
+  // With shift set, ready rises on the rising edge after clear's fall, so no output but clear
+  // is launched by the falling edge.
+  always_ff @(posedge clk or posedge hold) begin
+    if (hold) armed_late <= 1'b0;
+    else      armed_late <= armed;
+  end
+
+  assign ready = armed & (armed_late | ~shift);
 
   // RESULT
   // Kept through sleep, so over, early and code stand until the next conversion.

@@ -259,7 +259,7 @@ module figslope_ctrl_tb;
   endfunction
 
   // Wake from a falling edge of the sleep pin or of the reset: sleep_flag must fall at the
-  // second clock edge and ready rise at the twelfth, or half a clock later once clear's
+  // second clock edge and ready rise at the twelfth, or at the thirteenth once clear's
   // release has moved to the falling edge.
   task automatic check_wake(input string where);
     int from = edges;
