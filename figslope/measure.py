@@ -192,11 +192,13 @@ def freerun_figures(waves, limit_lsb=9):
     moments, codes = sample_codes(time, bits, waves["valid"], threshold)
     starts = crossings(time, waves["start"], threshold)
     stops = crossings(time, waves["stop"], threshold)
+    if stops.size == 0:
+        raise MeasureError("no stop edge")
     earlies = crossings(time, waves["early"], threshold)
 
     figures, report, errors = {}, [], []
     for label, release, end in zip("ab", releases, ends):
-        inside = starts[(starts > release) & (starts < end)]
+        inside = starts[(starts > release) & (starts < min(end, stops[-1]))]
         if inside.size == 0:
             raise MeasureError(f"no start edge in phase {label}")
         interval = np.median([first_after(stops, start, "stop") - start for start in inside])
