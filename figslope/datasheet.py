@@ -20,10 +20,10 @@ class DatasheetError(ValueError):
 
 
 # SOURCES OF THE FIGURES
-# Benches that instantiate the core simulate its extraction; the block benches use the schematics.
-EXTRACTED = {"convert", "mismatch", "wake", "sleep"}
-SCHEMATIC = {"sources", "comparator", "startup", "jitter", "logic_cosim"}
+# A simulated bench's netlist is the cells.spice of its run, whose header names each cell that was
+# extracted ("* core, extracted by Magic"). Benches that run no netlist of their own are named here.
 SOURCE_NAMES = {"model": "model", "flow": "routed logic", "logic": "RTL"}
+EXTRACTED_LINE = re.compile(r"^\* (\S+), extracted by ")
 
 
 CORNER_COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
@@ -137,13 +137,23 @@ def worst(row, figures):
     return min(figures, key=lambda entry: margin(entry[1]))
 
 
-def source(row):
+def source(row, runs):
+    """What the row's bench simulated, read from the header of its run's cells.spice."""
     bench = row["figure"].split(".")[0]
-    if bench in EXTRACTED:
-        return "extracted core"
-    if bench in SCHEMATIC:
-        return "schematic"
-    return SOURCE_NAMES.get(bench, bench)
+    if bench in SOURCE_NAMES:
+        return SOURCE_NAMES[bench]
+    paths = sorted(glob.glob(os.path.join(runs, bench, "*", "cells.spice")))
+    if not paths:
+        raise DatasheetError(f"{runs}/{bench}: no cells.spice to name the source of row {row['name']}")
+    extracted = set()
+    with open(paths[0]) as handle:
+        for line in handle:
+            if not line.startswith("*"):
+                break
+            match = EXTRACTED_LINE.match(line)
+            if match:
+                extracted.add(match.group(1))
+    return f"extracted {', '.join(sorted(extracted))}" if extracted else "schematic"
 
 
 def status(row, value):
@@ -152,14 +162,14 @@ def status(row, value):
     return "printed" if row.get("stretch") else "met"
 
 
-def row_table(rows, values):
+def row_table(rows, values, runs):
     lines = []
     for row in rows:
         figures = values.get(row["name"])
         if not figures:
             raise DatasheetError(f"no figure for row {row['name']} in the run's values.csv")
         where, value = worst(row, figures)
-        lines.append((row["name"], row.get("about", ""), limit_text(row), f"{value:.4g}", where, source(row),
+        lines.append((row["name"], row.get("about", ""), limit_text(row), f"{value:.4g}", where, source(row, runs),
                       status(row, value)))
     return lines
 
@@ -244,7 +254,7 @@ def rst_table(header, lines):
     return "\n".join([rule, text(header), rule, *[text(line) for line in lines], rule])
 
 
-def document(rows, corners, values, run, records, ports):
+def document(rows, corners, values, run, records, ports, runs):
     conditions = [(c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
                    c.get("cap", "typical")) for c in corners]
     transfer = [(corner, f"{fit_line(r[:, 0], r[:, 2])[0]:.2f}",
@@ -279,10 +289,10 @@ def document(rows, corners, values, run, records, ports):
         "-------",
         "",
         "The worst figure over the corners (or over the mismatch statistic) is given with its corner.",
-        "Extracted core means the drawn core with its wiring capacitance and the bias as a schematic.",
+        "Extracted core means that the run's cells.spice held the drawn core as Magic extracted it, with its wiring capacitance; the bias and the logic cells stay schematics.",
         "Printed rows gate nothing.",
         "",
-        rst_table(("Row", "What", "Limit", "Worst", "Corner", "Source", "Status"), row_table(rows, values)),
+        rst_table(("Row", "What", "Limit", "Worst", "Corner", "Source", "Status"), row_table(rows, values, runs)),
         "",
         "Missed rows stand open in signoff/pending, each with the attempts recorded in doc/failures.rst.",
         "Jitter is an estimate from .noise, because ngspice has no periodic noise analysis.",
@@ -350,7 +360,7 @@ def main(argv):
         plot_transfer(records, plots)
         plot_dnl(dnl, plots)
         plot_wake(wake[0], plots)
-        text = document(rows, corners, values, args.run, records, read_ports("README.md"))
+        text = document(rows, corners, values, args.run, records, read_ports("README.md"), args.runs)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -656,16 +656,16 @@ if {$with_comparator} { source $comparator_file }
 # corner, then the order arbiter with the output copies, the two edge latches, and the steering
 # drive level with the steering row.
 set logic {
-    reset {Xsources/Xreset/* Xsources/Xreset_twin/* Xsources/Xon1_twin/*}
-          {VSSA ramp_reset Xsources/reset_twin Xsources/on1_twin Xsources/Xon1_twin/mid Xsources/start_q Xsources/stop_q sleep_held Xsources/Xreset/upper Xsources/Xreset_twin/upper VDDA}
+    reset {Xsources/Xreset/* Xsources/Xreset_twin/*}
+          {VSSA ramp_reset Xsources/reset_twin Xsources/start_q Xsources/stop_q sleep_held Xsources/Xreset/upper Xsources/Xreset_twin/upper VDDA}
     order {Xsources/Xstart_first_b/* Xsources/Xstop_first_b/* Xsources/Xstop_first/* Xsources/Xstarted_out* Xsources/Xstopped_out*}
           {VSSA Xsources/Xstart_first_b/mid Xsources/Xstop_first_b/mid Xsources/start_first_b Xsources/stop_first_b stop_first Xsources/started_out_b started Xsources/stopped_out_b stopped Xsources/start_q Xsources/stop_q VDDA}
     start {Xsources/Xstart_latch/* Xsources/Xstarted_b/* Xsources/Xawake/*}
-          {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/clear_b Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start clear sleep_held Xsources/awake Xsources/Xstart_latch/upper Xsources/Xstart_latch/s3 VDDA}
+          {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/clear_b Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start clear sleep_held Xsources/awake Xsources/Xstart_latch/upper Xsources/Xstart_latch/s3 Xsources/Xstart_latch/q1 Xsources/Xstart_latch/q2 VDDA}
     stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
-          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 VDDA}
-    drive {Xsources/Xon1_b/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
-          {VSSA Xsources/Xon1_b/mid Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
+          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA}
+    drive {Xsources/Xon1_b/* Xsources/Xon1_twin/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
+          {VSSA Xsources/Xon1_b/mid Xsources/Xon1_twin/mid Xsources/on1_twin Xsources/stop_q Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
 set steering {Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2 Xsources/XW1 Xsources/XD1 Xsources/XR1}
 set units {DUMMY1 Xsources/XU1 Xsources/XU5 Xsources/XU6 Xsources/XU2 Xsources/XU3 Xsources/XU7 Xsources/XU8 Xsources/XU4 DUMMY2}

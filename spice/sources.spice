@@ -46,7 +46,9 @@ XMNS3 s2 clear_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd
 XMPS1 s3 master VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPS2 slave_b ck_b s3 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMPS3 slave_b clear_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-Xq slave_b q VDDA VSSA sources_inv wn=3 wp=8 $ drives the steering and reset gates directly
+Xq1 slave_b q1 VDDA VSSA sources_inv wn=1 wp=2.5 $ light load on slave_b, which the three-high stack pulls down
+Xq2 q1 q2 VDDA VSSA sources_inv wn=3 wp=7.5 $ taper of three
+Xq q2 q VDDA VSSA sources_inv wn=9 wp=22 $ q's edge within about 0.1 ns at tt into some 150 fF of gates and wiring
 XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 .ends sources_latch

@@ -32,15 +32,35 @@ def test_worst_of_a_minimum_is_the_smallest(figures):
     assert worst(MARGIN_ROW, figures) == ("ss_cold", 93.0)
 
 
-def test_a_figure_past_its_limit_reads_missed():
-    line = row_table([CURRENT_ROW], {"sleep_current": [("tt", 0.5), ("ff_hot", 2.0)]})[0]
+def cells(runs, bench, header):
+    folder = runs / bench / "tt"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(header + ".subckt core a b\n.ends core\n")
+    return runs
+
+
+def test_a_figure_past_its_limit_reads_missed(tmp_path):
+    runs = cells(tmp_path, "sleep", "* The cells of bench sleep\n* core, extracted by Magic\n")
+    line = row_table([CURRENT_ROW], {"sleep_current": [("tt", 0.5), ("ff_hot", 2.0)]}, runs)[0]
     assert line[3:5] == ("2", "ff_hot")
     assert line[-1] == "missed"
 
 
-def test_a_row_without_a_figure_fails():
+def test_the_source_is_read_from_the_run_netlist(tmp_path):
+    runs = cells(tmp_path, "sleep", "* The cells of bench sleep\n* core, extracted by Magic\n")
+    assert row_table([CURRENT_ROW], {"sleep_current": [("tt", 0.5)]}, runs)[0][5] == "extracted core"
+    runs = cells(tmp_path / "b", "sources", "* The cells of bench sources\n")
+    assert row_table([MARGIN_ROW], {"sources_margin": [("tt", 93.0)]}, runs)[0][5] == "schematic"
+
+
+def test_a_bench_without_its_netlist_fails(tmp_path):
     with pytest.raises(DatasheetError, match="sleep_current"):
-        row_table([CURRENT_ROW], {})
+        row_table([CURRENT_ROW], {"sleep_current": [("tt", 0.5)]}, tmp_path)
+
+
+def test_a_row_without_a_figure_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="sleep_current"):
+        row_table([CURRENT_ROW], {}, tmp_path)
 
 
 # RUN FILES
