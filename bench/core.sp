@@ -24,22 +24,35 @@ Xstopped stopped 0 0 VPWR VPWR stopped_logic sky130_fd_sc_hd__buf_1
 Xcrossed crossed 0 0 VPWR VPWR crossed_logic sky130_fd_sc_hd__buf_1
 
 .control
-save v(xdut.ramp1) v(xdut.ramp2)
-tran 10p 100n
-* ramp1 between 30% and 70% of its held level, clear of the switching edges at every corner;
-* ramp2 well after stop
+save v(xdut.ramp1) v(xdut.ramp2) v(crossed) v(VDDA)
+tran 10p 280n
+* ramp1 between 30% and 70% of its held level, clear of the switching edges at every corner
 meas tran r1_hold find v(xdut.ramp1) at=47n
 meas tran t30 when v(xdut.ramp1)='0.3*r1_hold' rise=1
 meas tran t70 when v(xdut.ramp1)='0.7*r1_hold' rise=1
-meas tran r2_early find v(xdut.ramp2) at=50n
-meas tran r2_late find v(xdut.ramp2) at=90n
 let slope1 = 0.4 * r1_hold / (t70 - t30)
-let slope2 = (r2_late - r2_early) / 40e-9
+* ramp2 from 60 to 200 ns, before the ramps meet at every corner. The held ramp1 still climbs over
+* that span (the comparator's pair couples ramp2's rise into it), so the gain takes the rate at
+* which ramp2 closes on ramp1.
+meas tran r1_a find v(xdut.ramp1) at=60n
+meas tran r1_b find v(xdut.ramp1) at=200n
+meas tran r2_a find v(xdut.ramp2) at=60n
+meas tran r2_b find v(xdut.ramp2) at=200n
+let slope2 = (r2_b - r2_a) / 140e-9
+let closing = slope2 - (r1_b - r1_a) / 140e-9
 let ramp1_mv_ns = slope1 * 1e-6
 let ramp2_mv_ns = slope2 * 1e-6
-let ramp_gain = 1 + slope1 / slope2
+let r1_drift_pct = 100 * (slope2 - closing) / slope2
+let ramp_gain = 1 + slope1 / closing
 * I1's window on ramp1 short of the 1.5 ns interval, as the intercept sees it
 let window_loss_ps = (1.5e-9 - r1_hold / slope1) * 1e12
-print ramp1_mv_ns ramp2_mv_ns ramp_gain window_loss_ps
+* THE RAMPS' MEETING AND THE COMPARATOR
+* Times from the start pin's mid-edge; meet_late_ns holds every term, gain and offsets alike.
+meas tran r1_meet when v(xdut.ramp2)=v(xdut.ramp1) rise=1 from=45n
+meas tran vdda_level find v(VDDA) at=10n
+meas tran t_crossed when v(crossed)='0.5*vdda_level' rise=1 from=45n
+let meet_late_ns = (r1_meet - 40.025e-9 - 129 * 1.5e-9) * 1e9
+let comparator_delay_ns = (t_crossed - r1_meet) * 1e9
+print ramp1_mv_ns ramp2_mv_ns r1_drift_pct ramp_gain window_loss_ps meet_late_ns comparator_delay_ns
 .endc
 .end

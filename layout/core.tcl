@@ -495,8 +495,8 @@ proc spine {net x {y1 ""} {y2 ""}} {
 set pitch_x 2304
 set pitch_y 2400
 set strip 588
-set ballast_bottom 1050
-set ballast_top 1050
+set ballast_bottom 450
+set ballast_top 450
 
 proc unit {ux uy net i j} {
     global devices strip
