@@ -664,7 +664,7 @@ set logic {
           {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/clear_b Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start clear sleep_held Xsources/awake Xsources/Xstart_latch/upper Xsources/Xstart_latch/s3 Xsources/Xstart_latch/q1 Xsources/Xstart_latch/q2 VDDA}
     stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
           {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/clear_b Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop clear Xsources/awake Xsources/Xstop_latch/upper Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA}
-    drive {Xsources/Xon1_b/* Xsources/Xon1_twin/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
+    drive {Xsources/Xon1_b/* Xsources/Xon1_twin/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/XMRP Xsources/XMDP Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
           {VSSA Xsources/Xon1_b/mid Xsources/Xon1_twin/mid Xsources/on1_twin Xsources/stop_q Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
 set steering {Xsources/XR2 Xsources/XD2 Xsources/XP1 Xsources/XP2 Xsources/XP3 Xsources/XP4 Xsources/XP5 Xsources/XP6 Xsources/XP7 Xsources/XP8 Xsources/XW2 Xsources/XW1 Xsources/XD1 Xsources/XR1}
@@ -684,24 +684,24 @@ set unit_y [expr {$units_top + 400}]
 set bands [list $ramp_y [expr {$ramp_y + 7 * $track_pitch}] $gate_y [expr {$gate_y + 5 * $track_pitch}] \
     $unit_y [expr {$unit_y + ([llength $unit_nets] - 1) * $track_pitch}]]
 
-set y 0
+# Each group's lower edge, typed: the reset group at the array's foot, the latches stacked over it,
+# and the drive with its channel above the source units' tracks. A group's channel must not share
+# a height with the bands of the channels right of the spines; the drawing stops if one does.
+set group_y {reset 0 order 2658 start 5296 stop 18500 drive 22600}
 set logic_right 0
 foreach {name patterns nets} $logic {
     set nmos [members $patterns n]
     set pmos [members $patterns p]
+    set y [dict get $group_y $name]
     set base [expr {2 * $margin + max([row_height $nmos 0], [row_height $pmos 0]) + 200}]
-    for {set k 0} {$k < 400} {incr k} {
-        set lo [expr {$y + $base - 300}]
-        set hi [expr {$y + $base + [llength $nets] * $track_pitch + 300}]
-        set clear 1
-        foreach {b1 b2} $bands { if {$lo < $b2 && $b1 < $hi} { set clear 0 } }
-        if {$clear} break
-        incr y 100
+    set lo [expr {$y + $base - 300}]
+    set hi [expr {$y + $base + [llength $nets] * $track_pitch + 300}]
+    foreach {b1 b2} $bands {
+        if {$lo < $b2 && $b1 < $hi} { error "group $name: its channel $lo to $hi crosses the band $b1 to $b2" }
     }
     lassign [group 0 $y $nmos $pmos $nets] x1 y1 x2 y2
-    puts "group $name: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um"
+    puts "group $name: [expr {($x2 - $x1) / 200.0}] x [expr {($y2 - $y1) / 200.0}] um at y $y1"
     set logic_right [expr {max($logic_right, $x2)}]
-    set y [expr {$y2 + 400}]
 }
 
 # RAMPS, STEERING AND SOURCE UNITS

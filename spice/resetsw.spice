@@ -1,8 +1,8 @@
-* One unit on ramp1 and eight on ramp2, so each ramp sees the same pedestal per volt of its own.
+* Eight units on ramp2 for its eight MIM units; ramp1's one switch is wider on purpose (below).
 .subckt resetsw ramp1 ramp2 ramp_reset VSSA
 
 * RAMP1
-XM1 ramp1 ramp_reset VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.9 L=1 ad=0.26 as=0.26 pd=2.38 ps=2.38 $ L = 1 um for leakage; about twice a ramp2 unit, so its charge at release sets ramp1 some 15 mV below ramp2 and the ramps meet early by about the comparator's delay
+XM1 ramp1 ramp_reset VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.7 L=1 ad=0.2 as=0.2 pd=1.98 ps=1.98 $ L = 1 um for leakage; 0.28 um wider than a ramp2 unit, so its charge at release sets ramp1 about 6 to 10 mV below ramp2 over the corners, a pedestal that takes part of the comparator's delay out of the intercept; 0.9 um left a 0.1 ns interval too little overdrive to arm the comparator at ff_hot
 
 * RAMP2
 XM2_1 ramp2 ramp_reset VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same unit as ramp1

@@ -61,8 +61,8 @@ Xawake sleep_held awake VDDA VSSA sources_inv
 Xstart_latch start clear awake start_q VDDA VSSA sources_latch
 Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
 
-Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=3 wp=6 $ about 40 fF of drawn wiring to the steering NAND
-Xstarted_b start_q started_b VDDA VSSA sources_inv wn=3 wp=6 $ load twin of stopped_b
+Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4 $ its delay lengthens the on pulse, so a 0.1 ns interval still swings the steering gate at ss_cold
+Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
 
 * ORDER ARBITER
 * Cross-coupled NANDs on start_q and stop_q: the first edge to arrive wins. Each latch output
@@ -102,6 +102,8 @@ XMRD gate_ramp1 on1 VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16
 XMRU VDDA on1_d gate_ramp1 VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38 $ a third of the pull-down, so the off edge trails
 XMDD gate_dump1 on1_d VSSA VSSA sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDU VDDA on1 gate_dump1 VSSA sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XMRP gate_ramp1 on1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: after the edge it takes the off gate to VDDA, so each start finds gate_ramp1 at one level; the NMOS pull-up alone was still creeping 0.4 us after a conversion (1.22 V against 1.43 V), which moved the next window by 15 ps
+XMDP gate_dump1 on1_d VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the same for XD1 through the window
 
 * I2 STEERING
 * Not timed: a delay of d in I2 moves the crossing by d, which is d/129 at the input.

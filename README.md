@@ -45,8 +45,9 @@ so the first conversion needs no calibration.
 | clk | in | 250 MHz counting clock; must run through sleep and wake |
 | rst_n | in | asynchronous reset of the logic, active low |
 | sleep | in | high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off |
-| code[7:0] | out | count from start to crossing; a stop less than about two clocks before start reads as the zero-interval code, an earlier one gives no code |
-| valid | out | one-cycle strobe with each code; none for a conversion cut by sleep |
+| code[7:0] | out | count from start to crossing; held until the next code |
+| valid | out | one-cycle strobe with each code; none for a conversion cut by sleep or ended by early |
+| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock, so start and stop may be free-running clocks at any phase |
 | over | out | no crossing within 96 counts of start (missing or late stop); code 255 |
 | ready | out | converter armed |
 
