@@ -16,8 +16,12 @@ all: cosim
 -include logic.mk
 
 # WHOLE CIRCUIT
+# Prints each code against 129 dT / 4 ns from the run's post.log; a missed row still fails the target.
 typ: cosim draw
-	$(SIGNOFF) sim $(CONFIG) convert --corner tt
+	@echo "make typ: convert at tt (1.8 V, 27 C), ten intervals from 0.1 to 1.5 ns on the extracted core;"
+	@echo "about 18 minutes on one core with nothing printed until the run ends"
+	@status=0; $(SIGNOFF) sim $(CONFIG) convert --corner tt --out build/typ || status=1; \
+	grep '^conversion' build/typ/spec/convert/tt/post.log || status=1; exit $$status
 
 # A missed row fails the target, but only after both benches have run.
 corners: cosim draw

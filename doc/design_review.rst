@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, with no simulation, in two
 rounds. The first round gave R1 to R13, each fixed in the plan. The second round gave five cases
 (S1 to S5), which were checked against the first circuit. A third round (V1 to V8) came from
-reading the first circuit's netlists and benches and the logs of a whole CI run. The last column names the bench or run
-that covers each case; "not built yet" means that the test comes later and is listed in
-signoff/pending.
+reading the first circuit's netlists and benches and the logs of a whole CI run. A fourth round
+(W1 to W10) read the drawn core's netlists, layout/core.tcl, the benches and signoff/, and ran
+.ci/run and whole-circuit conversions on the extraction at another clock phase, with other
+intervals and with free-running start and stop; a review of its plan by reading and arithmetic
+gave Y1 to Y4. The last column names the bench or run that covers each case; "not built yet"
+means that the test comes later and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +195,127 @@ signoff/pending.
      - serious
      - The run ends 96 counts (384 ns) after the second start, where the logic gives over.
      - bench mismatch
+   * - W1
+     - The drawing broke rows that the schematic met: on the extraction stretch 126.67 / 127.66 /
+       123.15, deviation 12.92 / 13.73 / 23.36 ps and intercept 142.5 / 261.2 / 65.0 ps at tt /
+       ss_cold / ff_hot; the comparator decided 12.0 / 15.9 / 9.0 ns after the ramps met.
+     - serious
+     - Core redrawn as groups at typed coordinates (W2), I1's window mended where runs found the
+       cause (W3), ramp1's reset switch wider so a pedestal takes part of the comparator's delay
+       out of the intercept (doc/failures.rst, "Ramp1's pedestal and the comparator's delay").
+     - bench convert (rows stretch, linearity, intercept at every corner, extracted core):
+       @CONVERT@
+   * - W2
+     - The layout was a row placer with a channel router: 216 by 269 um, every device in its own
+       ring, the comparator over five rows, about 50 fF on s1a and s1b and 30 fF on out2.
+     - serious
+     - layout/core.tcl places each block as a group at typed coordinates: the 5 by 5 MIM array
+       with a reset switch under each unit, the source units in one ring beside the array's ramp
+       side, the steering row over its tracks, the comparator drawn as one block
+       (layout/comparator.tcl) beside the array, and the logic groups (reset, order, start,
+       stop, drive) in a column at typed heights on the far side. Devices of a logic group share
+       one p-tap ring and one n-well. Nets join on typed tracks and metal4 spines at typed x.
+       The core is 235.3 by 131.5 um (30,960 um2) against an aim of 20,000 um2, and s1a, s1b and
+       out2 carry 19.4, 17.7 and 15.1 fF against an aim of 15 fF; both stand in signoff/pending.
+     - ``signoff run signoff/core.toml`` (DRC, LVS, area figure core.area_um2);
+       ``python3 layout/ramp_figures.py build/extracted/core.spice`` (wiring per node)
+   * - W3
+     - The short conversions crossed late at every corner; I1's window was 74 ps short of dT at
+       tt, 152 ps short at ff_hot and 20 ps long at ss_cold.
+     - serious
+     - Runs on scratch copies of the ramps deck found three causes: unequal drawn loads on the
+       two latch outputs, the stopped_b inverter's delay at ss_cold, and the off steering gate
+       creeping in subthreshold. The stop latch carries the on1_b twin, the latch outputs are a
+       taper of three, and weak PMOS pull-ups hold the off gates. The window still moves
+       with the corner (doc/failures.rst, "I1's window on the drawn core"); its best figure
+       stands in signoff/pending.
+     - scratch copies of the ramps deck of signoff/core.toml (doc/failures.rst); bench convert
+       (row linearity)
+   * - W4
+     - ramp2's wiring matched ramp1's only in total; 1.75 fF from ramp_reset stepped ramp1 by
+       17 mV at release.
+     - serious
+     - ramp1's track has VSSA between it and the switching nets, and each MIM unit has its own
+       reset switch under it. From the extraction: ramp_reset couples 0.142 fF to ramp1 and
+       1.323 fF to ramp2 (9.3 to 1), VSSA 23.3 and 197.6 fF (8.5 to 1); the switching nets step
+       ramp1 by 0.895 mV (gate_ramp1, which swings back within the window) and ramp2 by
+       0.036 mV.
+     - ``python3 layout/ramp_figures.py build/extracted/core.spice``
+   * - W5
+     - Free-running start and stop: with clear falling between a start edge and its stop edge,
+       the stop latch fired first and every conversion read code 4 with valid, where 44 is
+       right.
+     - serious
+     - An order arbiter on start_q and stop_q (cross-coupled NANDs with load twins) raises
+       stop_first; the logic then gives no code and no valid, raises early, and moves clear's
+       fall by half a clock.
+     - bench freerun (rows freerun_function, freerun_wrong_codes, freerun_codes_a and _b,
+       freerun_earlies_a and _b at every corner): @FREERUN@; bench order (start first and stop
+       first at 0.1 ns); the logic bench
+   * - W6
+     - signoff's spec/table.md labels every row "on the schematic" although each run's
+       cells.spice begins with "core, extracted by Magic"; figslope/datasheet.py kept its own
+       list of which benches simulate the extraction.
+     - minor
+     - The datasheet takes each row's source from its run's cells.spice. The label of
+       signoff's table stands in signoff/pending as a 'tool:' row.
+     - tests/test_datasheet.py; signoff/pending
+   * - W7
+     - Converting current had no room: 191.0 uA of 200 uA at tt.
+     - minor
+     - Not fixed. The weak pull-ups and the steering drive add little; the comparator was not
+       made faster, so it spends no more.
+     - bench convert (row active_current at tt): @CURRENT@
+   * - W8
+     - CI took 2,587 s on 8 cores against the 1,598 to 1,847 s recorded.
+     - minor
+     - The figure is recorded from this run; the aim is 30 minutes.
+     - .ci/run on a clean clone: @CITIME@
+   * - W9
+     - ``python3 -m pip install`` stops where python3 is externally managed (PEP 668).
+     - minor
+     - .ci/run installs into a virtual environment under build/venv, with the distribution's
+       venv package where it is missing.
+     - .ci/run on a clean clone with an empty HOME
+   * - W10
+     - ``make typ`` printed nothing for about 17 minutes and then no codes.
+     - minor
+     - make typ says what it simulates and how long it takes, runs convert at tt into
+       build/typ, and prints each code against 129 dT / 4 ns from the run's post.log.
+     - ``make typ``
+   * - Y1
+     - Holding the stop latch in clear until start fires loses the 0.1 to 0.15 ns intervals
+       (start_q 110 to 150 ps after its pin, then 50 to 70 ps for the master).
+     - fatal
+     - Not built that way: both latches are released by clear alone and stay identical; the
+       order is read by the arbiter (W5).
+     - bench order (row order_start_first: stop_first stays low when start leads by 0.1 ns);
+       bench convert (0.1 ns conversions at every corner)
+   * - Y2
+     - Unit cells alone do not make ramp2 eight times ramp1, and a coupling rule must go net by
+       net.
+     - serious
+     - Each MIM unit is one cell with its own reset switch and strap; a metal4 ballast on ramp2
+       is set from the extraction. It is set so that the gain read from ramp2's closing rate on
+       ramp1 is near 129, because ramp1 climbs by 3.4 to 4.5% of ramp2's slope while held; the
+       ramps' wiring is then 29.6 and 217.9 fF (7.37 to 1), not 8 within 0.5%, which stands in
+       signoff/pending. Nets that switch for ramp2 alone step it by 0.036 mV in sum.
+     - bench ramps of signoff/core.toml (row ramp_gain at every corner);
+       ``python3 layout/ramp_figures.py build/extracted/core.spice``
+   * - Y3
+     - A smaller reference diode would slow the wake.
+     - serious
+     - The four reference diode units are kept; the comparator's current is unchanged.
+     - bench startup (row bias_wake); bench wake (rows wake, first_code at every corner):
+       @WAKE@
+   * - Y4
+     - The intercept budget needs absolute targets: the ramps meeting at most 5 ns after 129 dT
+       at every corner and the comparator's delay at most 8 ns at ss_cold.
+     - serious
+     - ramp1's pedestal takes part of the comparator's delay out of the intercept. From the
+       ramps bench of signoff/core.toml (1.5 ns interval): the ramps meet 0.23, 6.51 and
+       -5.79 ns after 129 dT and the comparator decides 8.71, 11.37 and 6.91 ns later at tt,
+       ss_cold and ff_hot. The meeting at ss_cold and the delay at ss_cold miss their aims and
+       stand in signoff/pending.
+     - bench ramps of signoff/core.toml (figures meet_late_ns, comparator_delay_ns); bench
+       convert (row intercept); bench mismatch (row intercept_mismatch)

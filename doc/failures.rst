@@ -508,6 +508,130 @@ Auto-zero after an overdrive
   a count) late at ss_cold. At 4 MS/s that happens after a 1.5 ns conversion there. No bench
   converts in that order, and the comparator's overdrive recovery has not been worked on.
 
+Free-running start and stop
+---------------------------
+
+- Failed: in the design review's run (whole circuit on the extracted core at tt, start and stop
+  as 250 MHz clocks 1.25 ns apart, start edges 0.2 ns after a clk edge), clear fell between a
+  start edge and its stop edge, the stop latch fired first, and every conversion read code 4
+  with valid, where 44 is right.
+- Cause: the edge latches are released by clear alone, so a stop edge that comes after clear's
+  fall and before the next start edge is caught as the end of an interval that has no start.
+  Holding the stop latch in clear until start fires was not taken: start_q rises 110 to 150 ps
+  after its pin and the stop latch's master then needs 50 to 70 ps, which would lose the 0.1 to
+  0.15 ns intervals.
+- Fix: an order arbiter in the sources block, cross-coupled NANDs on start_q and stop_q with a
+  twin on each output so both latches keep equal loads, raises stop_first when the stop latch
+  fired first. The logic then gives no code and no valid, raises early, and moves the fall of
+  clear by half a clock, so the next conversion arms between a stop edge and the next start
+  edge. Bench freerun feeds both phases (start edges 0.2 and 1.7 ns after clk); bench order
+  and the logic bench take start first and stop first at 0.1 ns.
+
+I1's window on the drawn core
+-----------------------------
+
+- Failed: on the row-placed drawing, scratch copies of the ramps deck of signoff/core.toml with
+  stop moved to 0.12, 0.3 and 1.5 ns put I1's window 74 ps short of dT at tt, 152 ps short at
+  ff_hot and 20 ps long at ss_cold, and the 0.12 ns interval 5 ns late against the line through
+  the long ones.
+- Method: the same scratch copies on the present drawing, with stop at 0.1, 0.12, 0.2, 0.3, 0.5,
+  0.7, 1.0 and 1.5 ns (extracted core, signoff's start-up file). The window is ramp1's level
+  5.5 ns after stop, less the release step of the reset read on ramp2 in the 1.5 ns run, over
+  the slope through the 0.7 and 1.5 ns levels. The same copies give the time at which the ramps
+  meet and the time of crossed.
+- Causes found: the stop latch drove less wiring than the start latch, so the on pulse of the
+  I1 steering gate was shorter than dT by an amount that changed with the corner; the stopped_b
+  inverter's delay set how far a 0.1 ns pulse swung the steering gate at ss_cold, where a faster
+  inverter left a runt; and the NMOS pull-up of the off steering gate crept in subthreshold
+  (1.22 V against 1.43 V), so a second 0.1 ns conversion met 1.88 ns later than the first.
+- Attempts, each on the probe above, each figure window less dT over 0.1 to 1.5 ns as the probe
+  read it then. The release step was then read on ramp2 before stop in each run, so these
+  figures compare between attempts but not with the present design's below:
+
+  1. stopped_b and its twin at wn = 6, wp = 12: -103 to -48 ps at tt, -119 to -28 ps at ss_cold,
+     -72 to -70 ps at ff_hot. Not kept.
+  2. The same with the latch outputs as a taper of three: -53 to -36 ps at tt, -122 to +4 ps at
+     ss_cold, -62 to -56 ps at ff_hot. The taper was kept, the drive was not.
+  3. The steering drive doubled on top: the 0.1 ns interval gave a runt at tt (-103 ps) and the
+     0.1 and 0.12 ns ones at ss_cold. Not kept.
+  4. The stop latch carries the twin of the steering NAND's input (on1_b) in the drive group,
+     so both latch outputs carry the same drawn wiring: +6 to +23 ps at tt, -34 to +71 ps at
+     ss_cold, -16 to -14 ps at ff_hot. Kept, with the taper (+2 to +14, +10 to +70 and -26 to
+     -20 ps).
+  5. Weak PMOS pull-ups on both I1 steering gates (XMRP, XMDP), so each start finds the off gate
+     at VDDA; the history effect went. stopped_b at wn = 2, wp = 4, so the 0.1 ns pulse swings
+     fully at ss_cold. Kept.
+  6. Both pull-ups strong (W = 1 um, L = 0.15 um), so the off gate reaches VDDA at once: with
+     ramp1's switch at 0.7 um, window less dT +36 to +102 ps at ss_cold and -40 to +7 ps at
+     ff_hot, growing with dT up to 0.7 ns, and the probe's stretch 137.4 and 135.5. Not kept.
+  7. The dump gate's pull-up alone strong: +63 to +148 ps at ss_cold and -31 to +25 ps at
+     ff_hot, stretch 138.9 and 135.8. Not kept. Attempts 6 and 7 ran on copies of the extracted
+     netlist with the two devices resized, at 0.1, 0.2, 0.5, 0.7 and 1.5 ns.
+
+- Figures of the present design (ramp1's reset switch at W = 0.7 um, next entry), window less
+  dT with ramp2's release step taken for both ramps: -38 to -19 ps at tt, +20 to +38 ps at
+  ss_cold and -94 to -56 ps at ff_hot. These include ramp1's designed pedestal, which is 6 to
+  10 mV (about 36 ps at tt, 33 ps at ss_cold and 42 ps at ff_hot, from the change between
+  W = 0.6 and 0.7 um taken as linear) and is meant to shorten the window. Over dT the figure moves by 18 ps at tt and
+  ss_cold and 38 ps at ff_hot, most of it between 0.1 and 0.5 ns. Not met: the aim is within
+  20 ps of dT at every corner; the best figure stands in signoff/pending.
+- The same probe, crossing times against dT: stretch 128.98, 128.34 and 128.98, intercept 63.8,
+  142.9 and 1.8 ps, deviation 6.9, 9.1 and 10.0 ps at tt, ss_cold and ff_hot.
+- The gates' own timing, from the same copies at 0.1 and 1.5 ns: gate_ramp1 and gate_dump1 cross
+  195, 245 and 351 ps after start_q at ff_hot, tt and ss_cold, and 309, 398 and 575 ps after
+  stop_q, so the crossings' window is longer than dT by 106, 139 and 199 ps at 1.5 ns (81, 110
+  and 153 ps at 0.1 ns). The off edge runs through the stopped_b inverter and the NAND's rising
+  output, the on edge through the NAND's falling output alone. ramp1 starts its slope about
+  0.3 ns after the gates cross, while gate_dump1 rises on its NMOS pull-up, so the charge window
+  is shorter than the crossings' window by about 140 to 160 ps at every corner (at 1.5 ns, with
+  the pedestal taken out as estimated above). The difference of the two paths, which follows
+  the corner, is what moves I1's window with the corner.
+
+Ramp1's pedestal and the comparator's delay
+-------------------------------------------
+
+- Failed: the comparator decides 8.7, 11.4 and 6.9 ns after the ramps meet at tt, ss_cold and
+  ff_hot on the present drawing (bench ramps of signoff/core.toml), against an aim of 8 ns at
+  ss_cold, and the intercept read 261.2 ps at ss_cold on the row-placed drawing.
+- Cause: the wiring on s1a, s1b and out2 (19.4, 17.7 and 15.1 fF) on their 23 and 75 kohm loads.
+- Fix kept: a designed early decision. ramp1's reset switch is wider than a ramp2 unit, so its
+  charge at release sets ramp1 below ramp2 by a pedestal that ramp2 crosses early, about 33 ps
+  of input at ss_cold. Probe of the previous entry, intercept from the crossing times:
+
+  =========== ======== ======== ======== =========================================
+  W of XM1    tt       ss_cold  ff_hot   note
+  =========== ======== ======== ======== =========================================
+  0.42 um     94.1 ps  109.3 ps 49.5 ps  convert before the other changes
+  0.6 um      76.2 ps  154.4 ps 19.1 ps  ss_cold over 150 ps
+  0.7 um      63.8 ps  142.9 ps 1.8 ps   kept
+  0.9 um      40.5 ps  119.7 ps none     no crossing at 0.1 and 0.12 ns at ff_hot
+  =========== ======== ======== ======== =========================================
+
+  At 0.9 um the pedestal (about 25 mV) exceeded ramp1's level after a 0.1 ns interval at
+  ff_hot, so the comparator had nothing to arm on. The 0.42 um row comes from a convert run with
+  the earlier steering; the others from the probe.
+- Still open: the comparator's own delay of 11.4 ns at ss_cold and the ramps' meeting 6.5 ns
+  after 129 dT there (bench ramps of signoff/core.toml, 1.5 ns interval), against 8 and 5 ns.
+  Both stand in signoff/pending. The pedestal's spread over mismatch is in the intercept_mismatch
+  row.
+
+Ramp1's drift and the ballast
+-----------------------------
+
+- Failed: ramp_gain and convert's stretch factor disagreed on the drawn core (129.3 against
+  137.4 at tt) with a ballast that brought ramp2's wiring to eight times ramp1's.
+- Cause: ramp1 climbs while it is held, at 4.5, 4.2 and 3.4% of ramp2's slope at tt, ss_cold and
+  ff_hot between 60 and 200 ns (bench ramps of signoff/core.toml, figure r1_drift_pct; 3.05% on
+  the schematic). The comparator's input pair and the 2.8 fF between the ramps feed ramp2's rise
+  into ramp1. The crossing comes where ramp2 closes on ramp1, so the gain is set by the closing
+  rate, not by ramp2's slope.
+- Fix: the ramps bench reads the gain from the closing rate, and the ballast on ramp2 is set so
+  that this gain is near 129 (130.0, 127.9 and 130.6 at tt, ss_cold and ff_hot). ramp2's
+  wiring is then 7.37 times ramp1's (29.6 and 217.9 fF, ``python3 layout/ramp_figures.py
+  build/extracted/core.spice`` after ``signoff extract signoff/core.toml core``), not 8 within
+  0.5%. With the eight-fold ballast convert read a stretch factor of 137.4 at tt. This stands in
+  signoff/pending as the project's own row.
+
 Bench notes
 -----------
 

@@ -134,27 +134,50 @@ the comparator's delay and the steering at the output) is counted too.
 ![core layout](core_layout.png)
 
 layout/core.tcl draws sources, caparray, resetsw and comparator as one cell with Magic and the
-kit's device generators (`make draw`; core_layout.png is made by `make core_layout.png`). Every
-device has its own guard ring. Devices stand in rows, each terminal rises straight to its net's
-track in the channel above the row (drains and sources on metal1, gates and resistor ends on
-metal3, MIM plates on metal4), and a net on more than one row meets on a metal4 spine near the
-middle of its terminals. The comparator's high-impedance nodes (s1a, s1b, g2a, g2b, out2, d2a,
-g3 and their tails) take the tracks just above the ramps, with VDDA and an empty pitch between
-them and the switching nets, and their spines keep 6 um from other spines, so no latch or
-steering edge couples into them. The core is about 216 by 269 um (58,295 um2 from `signoff run
-signoff/core.toml`).
+kit's device generators (`make draw`; core_layout.png is made by `make core_layout.png`). Each
+block is a group at typed coordinates, and nets join on typed tracks beside each group and on
+metal4 spines at typed x between the logic and the array:
 
-- The eight source units stand in one row, D 1 5 6 2 3 7 8 4 D (I1 units 1 to 4, the stack 5 to
-  8), common-centroid with a dummy unit at each end. Each unit sits in its own well and guard
-  ring, the split wells of the stack included, so every unit sees the same well edge.
-- C1 is the centre of a 5 by 5 MIM array: the eight units around it are C2 and the outer ring is
-  sixteen dummies with both plates on VSSA. The top plates are strapped in the gaps between
-  rows, ramp2 out to the left and ramp1 to the right.
-- ramp2's wiring carries eight times ramp1's: a metal4 ballast on a VSSA plate beside the array
-  is set from the extracted capacitance (ramp1 26.8 fF, ramp2 213.0 fF, ratio 7.95, from
-  `signoff extract signoff/core.toml core`). ramp1's track runs lowest in its channel with VSSA
-  between it and the reset and steering tracks.
-- The comparator's input pair and its storage capacitors are each two halves a side, A B B A.
+- The capacitor array, a 5 by 5 grid of one MIM unit cell over a metal3 plane at VSSA. C1 is the
+  centre unit, C2 the eight around it, and the outer ring sixteen dummies with both plates on
+  VSSA. Each active unit carries its own reset switch and strap in the strip below it, and the
+  drain rises through a hole in the plane to the top plate.
+- The steering row and the eight source units above the array's top (ramp) edge. The units stand
+  in one p-tap ring in the common-centroid order D 1 5 6 2 3 7 8 4 D, each in its own well.
+- The comparator right of the array, drawn as one block by layout/comparator.tcl (58.6 by
+  56.6 um): resistors and the second stage's mirror in the bottom band, the input pair in the
+  middle band as one four-finger device with its gates in A B B A order on shared diffusion,
+  the storage capacitors beside it as two halves a side in a cross-quad, and the bias mirror and
+  logic on top. Its ramp2 input is level with ramp2's middle strip of the array.
+- The logic on the far side of the spines from the array and the comparator, in a column of five
+  groups (reset NOR and twin, order arbiter and output copies, start latch, stop latch, steering
+  drive), each with its NMOS in one p-tap ring and its PMOS in one n-well. The heights are typed
+  so that no logic channel shares a height with the ramp and steering channels right of the
+  spines; the drawing stops with an error if one does.
+
+Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
+build/extracted/core.spice` on commit @COMMIT@:
+
+| Figure | Drawn | Aim |
+|---|---|---|
+| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 235.3 by 131.5 um, 30,960 um2 | 20,000 um2 (missed) |
+| Wiring on s1a, s1b, out2, g3, o3 | 19.37, 17.73, 15.06, 8.42, 9.81 fF | 15 fF each (s1a, s1b, out2 missed) |
+| Wiring on ramp1 and ramp2, ratio | 29.57 and 217.92 fF, 7.37 | 8 within 0.5% (missed, below) |
+| Coupling to VSSA, ramp1 and ramp2, ratio | 23.30 and 197.62 fF, 8.48 | 8 |
+| Coupling to ramp_reset, ramp1 and ramp2, ratio | 0.142 and 1.323 fF, 9.30 | 8 |
+| Coupling to VDDA, ramp1 and ramp2, ratio | 0.106 and 0.760 fF, 7.15 | 8 |
+| Coupling between ramp1 and ramp2 | 2.79 fF | |
+| Summed step of the switching nets for a 1.8 V swing, ramp1 | 0.895 mV (gate_ramp1 alone, which swings back within the window) | 1 mV |
+| Summed step of the switching nets, ramp2 | 0.036 mV (gate_ramp2, awake, gate_dump2, gate_ramp1) | 1 mV |
+
+The ramps' wiring is not eight to one, on purpose and against the aim: ramp1 climbs while it is
+held, by 4.5, 4.1 and 3.4% of ramp2's slope at tt, ss_cold and ff_hot (bench ramps of
+signoff/core.toml, figure r1_drift_pct), because the comparator's input pair and the 2.8 fF
+between the ramps carry ramp2's rise into it. The crossing comes where ramp2 closes on ramp1, so
+the metal4 ballast on ramp2 is set from the extraction for a closing gain near 129 (ramp_gain
+130.0, 127.9 and 130.6), which leaves ramp2's wiring at 7.37 times ramp1's. With the ballast at
+eight to one, convert read a stretch factor of 137.4 at tt (doc/failures.rst, "Ramp1's drift
+and the ballast").
 
 `make layout` draws the core and runs `signoff run signoff/core.toml`: KLayout's and Magic's DRC,
 LVS against spice/core.spice and its blocks, capacitance extraction, the ramps bench on the
