@@ -204,7 +204,9 @@ means that the test comes later and is listed in signoff/pending.
        cause (W3), ramp1's reset switch wider so a pedestal takes part of the comparator's delay
        out of the intercept (doc/failures.rst, "Ramp1's pedestal and the comparator's delay").
      - bench convert (rows stretch, linearity, intercept at every corner, extracted core):
-       @CONVERT@
+       met at every corner, stretch 128.92 / 128.30 / 128.85, deviation 7.39 / 9.57 /
+       11.46 ps, intercept 64.4 / 144.8 / 2.6 ps at tt / ss_cold / ff_hot (``signoff run
+       signoff/figslope.toml`` on commit 904576b)
    * - W2
      - The layout was a row placer with a channel router: 216 by 269 um, every device in its own
        ring, the comparator over five rows, about 50 fF on s1a and s1b and 30 fF on out2.
@@ -250,7 +252,8 @@ means that the test comes later and is listed in signoff/pending.
        stop_first; the logic then gives no code and no valid, raises early, and moves clear's
        fall by half a clock.
      - bench freerun (rows freerun_function, freerun_wrong_codes, freerun_codes_a and _b,
-       freerun_earlies_a and _b at every corner): @FREERUN@; bench order (start first and stop
+       freerun_earlies_a and _b at every corner): all six met at tt, ss_cold and ff_hot, no wrong code, code error 2.69 / 4.31 /
+       0.69 LSB (same run); bench order (start first and stop
        first at 0.1 ns); the logic bench
    * - W6
      - signoff's spec/table.md labels every row "on the schematic" although each run's
@@ -265,7 +268,7 @@ means that the test comes later and is listed in signoff/pending.
      - minor
      - Not fixed. The weak pull-ups and the steering drive add little; the comparator was not
        made faster, so it spends no more.
-     - bench convert (row active_current at tt): @CURRENT@
+     - bench convert (row active_current at tt): 195.2 uA at tt (same run)
    * - W8
      - CI took 2,587 s on 8 cores against the 1,598 to 1,847 s recorded.
      - minor
@@ -307,7 +310,7 @@ means that the test comes later and is listed in signoff/pending.
      - serious
      - The four reference diode units are kept; the comparator's current is unchanged.
      - bench startup (row bias_wake); bench wake (rows wake, first_code at every corner):
-       @WAKE@
+       wake 0.041 / 0.044 / 0.048 LSB, first_code 271.5 / 283.6 / 263.5 ns (same run)
    * - Y4
      - The intercept budget needs absolute targets: the ramps meeting at most 5 ns after 129 dT
        at every corner and the comparator's delay at most 8 ns at ss_cold.

@@ -7,9 +7,9 @@ signoff/figslope.toml BENCH --corner tt`` on schematics unless another run is na
 Open misses
 -----------
 
-These limits are still missed and stand in signoff/pending with their best figures. The convert
-figures come from ``make corners`` and the mismatch figures from the whole run of ``.ci/run``,
-with the drawn core extracted into the whole-circuit benches; the others from the run named.
+These limits and aims are still missed and stand in signoff/pending with their best figures. The
+whole-circuit figures come from ``signoff run signoff/figslope.toml`` on commit 904576b, with the
+drawn core extracted into the whole-circuit benches; the others from the run named.
 
 .. list-table::
    :header-rows: 1
@@ -17,28 +17,34 @@ with the drawn core extracted into the whole-circuit benches; the others from th
    * - Row
      - Best figure
      - Attempts recorded
-   * - intercept at ss_cold (extracted)
-     - 261.2 ps against 150 ps (tt 142.5, ff_hot 65.0)
-     - eight for the comparator (below, "Comparator on the drawn core")
-   * - stretch and linearity at ff_hot (extracted)
-     - 123.15 against at least 123.84, 23.4 ps against 15 ps
-     - three (below, "Couplings of the drawn channels", "Steering drive on the drawn wiring"
-       and "Comparator on the drawn core")
    * - stretch_mismatch and intercept_mismatch (extracted)
-     - 117.97 to 128.87 at ff_hot (met at tt and ss_cold); intercept 94.7 to 193.9 ps at tt and
-       173.7 to 329.0 ps at ss_cold (.ci/run of commit 64fe770)
-     - two for the spread (below, "Spread of the stretch factor over mismatch"), eight for the
-       comparator
+     - 10 of 30 samples without a crossing at 0.1 ns at ff_hot; intercept 68.3 to 213.8 ps at
+       ss_cold (stretch met at tt and ss_cold, intercept at tt)
+     - two for the spread (below, "Spread of the stretch factor over mismatch"); ramp1's pedestal
+       at four widths (below, "Ramp1's pedestal and the comparator's delay")
    * - bias_wake at ff_hot
-     - 50.6 ns against 45 ns (``signoff sim signoff/figslope.toml startup``)
+     - 50.6 ns against 45 ns
      - three (below, "Wake of the source gate")
    * - sources at the R and C crossings (outside CI)
      - 15.7 mV margin and ratio 15.68 at ss, R low; ratio 16.119 at ff, R high
      - four (below, "Source current over the resistor corner")
    * - jitter (stretch row)
-     - 8.0 ps at tt, 6.60 ps at ss_cold, 10.75 ps at ff_hot, against 5 ps (schematic)
+     - 7.99 ps at tt, 6.65 ps at ss_cold, 10.84 ps at ff_hot, against 5 ps (schematic)
      - three (below, "Jitter estimate"); the filter of attempt 3 reads 2.75 to 3.87 ps and was
        not kept
+   * - I1's window within 20 ps of dT (project's row i1_window)
+     - -38 to -19 ps at tt, +20 to +38 ps at ss_cold, -94 to -56 ps at ff_hot, ramp1's pedestal
+       included
+     - seven (below, "I1's window on the drawn core")
+   * - ramps meeting at most 5 ns after 129 dT, comparator's delay at most 8 ns at ss_cold
+       (ramps_meeting, comparator_delay_drawn)
+     - 6.51 ns and 11.37 ns at ss_cold (``signoff run signoff/core.toml``)
+     - four widths of ramp1's switch; three comparator stage changes on the row-placed drawing
+       (below, "Comparator on the drawn core")
+   * - core area 20,000 um2, wiring of s1a, s1b and out2 at most 15 fF, ramps' wiring 8 to 1
+       within 0.5% (core_area, comparator_wiring, ramp_wiring_ratio)
+     - 30,960 um2; 19.37, 17.73 and 15.06 fF; 7.37 (below, "Ramp1's drift and the ballast")
+     - one drawing; the ratio is set apart from 8 on purpose
 
 Current ratio of the source units
 ---------------------------------
@@ -612,8 +618,17 @@ Ramp1's pedestal and the comparator's delay
   the earlier steering; the others from the probe.
 - Still open: the comparator's own delay of 11.4 ns at ss_cold and the ramps' meeting 6.5 ns
   after 129 dT there (bench ramps of signoff/core.toml, 1.5 ns interval), against 8 and 5 ns.
-  Both stand in signoff/pending. The pedestal's spread over mismatch is in the intercept_mismatch
-  row.
+  Both stand in signoff/pending.
+- Over mismatch (bench mismatch, 30 samples a corner, ``signoff run signoff/figslope.toml`` on
+  commit 904576b) the 0.1 ns conversion gave no crossing in 10 of 30 samples at ff_hot. A copy
+  of sample 1's deck that saves the ramps shows ramp1 at -18.96 mV and ramp2 at -18.78 mV after
+  the window, so ramp1 never rose above ramp2 and the comparator was never armed; without
+  mismatch the same deck gives -9.33 and -18.72 mV. source_gate sat at 763.7 mV against
+  669.1 mV, so I1 was about half: the bias block's own mismatch, which the next work on the bias
+  takes up. The pedestal's own part is the 9.8 mV it takes from the 0.1 ns overdrive at ff_hot,
+  where the injection of the wider switch is largest; at ss_cold, where the early decision is
+  needed, it is 5.7 mV. The intercept over mismatch is 10.4 to 125.4 ps at tt and 68.3 to
+  213.8 ps at ss_cold (mean +-3 sigma), with sigma 19.2 and 24.2 ps.
 
 Ramp1's drift and the ballast
 -----------------------------

@@ -53,64 +53,84 @@ so the first conversion needs no calibration.
 
 ## Results
 
-The whole-circuit benches (convert, mismatch, wake, sleep) simulate the drawn core, extracted
-with its wiring capacitance (below, "Core layout"), and the bias as its schematic. The model bench
-fits its parameters on the extracted core too. The block benches (sources, comparator, startup,
-jitter) simulate the schematics through bench/core_schematic.spice, because they probe devices
-inside the core. Every figure below comes from the whole `signoff run signoff/figslope.toml` of
-`.ci/run` on commit 8910836, the figures of the routed logic included (below, "Logic layout"),
-and the run on commit 64fe770 gave the same values.
+The whole-circuit benches (convert, mismatch, wake, freerun, sleep) simulate the drawn core,
+extracted with its wiring capacitance (below, "Core layout"), and the bias as its schematic.
+The model bench fits its parameters on the extracted core too. The block benches (sources,
+comparator, startup, jitter) simulate the schematics through bench/core_schematic.spice, because
+they probe devices inside the core; the order bench simulates the extracted core. Each run's
+cells.spice says which: its first line names the core as extracted by Magic where it is. (signoff
+labels every row of this configuration "on the schematic"; that label is wrong for the
+whole-circuit benches and stands in signoff/pending as a 'tool:' row.)
+
+Every figure below comes from the whole `signoff run signoff/figslope.toml` on commit 904576b
+in the project's folder, except the model rows, which come from `signoff sim
+signoff/figslope.toml model` on the same commit (the whole run's model bench had no scipy in
+that shell), and the ramps rows, from `signoff run signoff/core.toml` on the same drawing.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error against 129 dT / 4 ns | 9 LSB | 5.13 | 8.33 | 3.13 | convert |
-| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 126.67 | 127.66 | 123.15 (missed) | convert |
-| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 125.19 to 129.94 | 125.86 to 132.82 | 117.97 to 128.87 (missed) | mismatch |
-| Deviation from the best-fit line, input-referred | 15 ps | 12.92 ps | 13.73 ps | 23.36 ps (missed) | convert |
-| Intercept, input-referred | +-150 ps | 142.5 ps | 261.2 ps (missed) | 65.0 ps | convert |
-| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 94.7 to 193.9 ps (missed) | 173.7 to 329.0 ps (missed) | 35.5 to 124.0 ps | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.44 | 0.15 | 0.64 | wake |
-| First valid code after release | 300 ns | 279.5 | 295.6 | 267.5 | wake |
-| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.019 uA | 0.033 uA | 0.122 uA | sleep |
-| Analog supply current at 4 MS/s | 200 uA at tt | 191.0 uA | 154.8 uA | 240.4 uA (not judged) | convert |
-| Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.4 ns | 51.5 ns | startup |
-| Source current within 0.5% after release | 45 ns | 42.7 ns | 40.4 ns | 50.6 ns (missed) | startup |
-| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 8.0 ps | 6.65 ps | 10.85 ps | jitter |
+| Code error against 129 dT / 4 ns | 9 LSB | 2.33 | 4.69 | 0.75 | convert |
+| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 128.92 | 128.30 | 128.85 | convert |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 125.78 to 132.63 | 125.09 to 133.06 | 10 samples without a crossing at 0.1 ns (missed); 126.28 to 133.13 over the other 20 | mismatch |
+| Deviation from the best-fit line, input-referred | 15 ps | 7.39 ps | 9.57 ps | 11.46 ps | convert |
+| Intercept, input-referred | +-150 ps | 64.4 ps | 144.8 ps | 2.6 ps | convert |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 10.4 to 125.4 ps | 68.3 to 213.8 ps (missed) | as above (missed); -41.7 to 71.3 ps over 20 | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.041 | 0.044 | 0.048 | wake |
+| First valid code after release | 300 ns | 271.5 ns | 283.6 ns | 263.5 ns | wake |
+| Code error with start and stop free-running at 250 MHz, both phases | 9 LSB | 2.69 | 4.31 | 0.69 | freerun |
+| Wrong valid codes, free-running; valid codes after the last early flag, phases a and b | 0; at least 2 | 0; 2, 2 | 0; 2, 2 | 0; 2, 2 | freerun |
+| Early flags before the codes settle, phases a and b | 1 | 1, 0 | 0, 0 | 1, 0 | freerun |
+| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.014 uA | 0.049 uA | 0.202 uA | sleep |
+| Analog supply current at 4 MS/s | 200 uA at tt | 195.2 uA | 158.8 uA | 245.1 uA (not judged) | convert |
+| Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.4 ns | startup |
+| Source current within 0.5% after release | 45 ns | 42.7 ns | 40.3 ns | 50.6 ns (missed) | startup |
+| Single-shot jitter, estimate from .noise | 5 ps (stretch) | 7.99 ps | 6.65 ps | 10.84 ps | jitter |
 | Comparator delay on a 1.3 mV/ns ramp (schematic) | 10 ns | 6.35 ns | 7.00 ns | 6.95 ns | comparator |
 | Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.016 ns | 0.086 ns | 0.069 ns | comparator |
 | Comparator offset after auto-zero, sigma of 30 samples | 0.67 mV | 0.088 mV | 0.081 mV | 0.182 mV | comparator |
-| I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.93 | 16.08 | sources |
-| Source units' saturation margin at the ramps' top | 50 mV | 305 mV | 93 mV | 614 mV | sources |
-| Steering cascode margins, I1 and I2 | 50 mV | 519, 498 mV | 666, 638 mV | 314, 302 mV | sources |
-| 1 + slope ratio of the ramps, extracted core alone (signoff/core.toml) | 123.84 to 134.16 | 127.07 | 126.69 | 128.05 | ramps |
-| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.14% | 0.30% | 0.34% | model |
-| Model's stretch factor, best fit | 123.84 to 134.16 | 128.04 | 128.44 | 125.86 | model |
-| Model's code-density DNL over 10^6 conversions | stretch | 0.18 LSB | 0.14 LSB | 0.23 LSB | model |
+| I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.89 | 16.08 | sources |
+| Source units' saturation margin at the ramps' top | 50 mV | 304 mV | 82 mV | 615 mV | sources |
+| Steering cascode margins, I1 and I2 | 50 mV | 526, 504 mV | 673, 643 mV | 321, 309 mV | sources |
+| Gain from ramp2's closing rate on ramp1, extracted core alone | 123.84 to 134.16 | 130.01 | 127.90 | 130.56 | ramps (signoff/core.toml) |
+| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.56% | 0.67% | 0.28% | model |
+| Model's stretch factor, best fit | 123.84 to 134.16 | 129.92 | 128.43 | 130.05 | model |
+| Model's code-density DNL over 10^6 conversions | stretch | 0.14 LSB | 0.10 LSB | 0.20 LSB | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
-| Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.206 ns | | | flow |
+| Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.207 ns | | | flow |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | flow |
-| Logic power, tt Liberty | stretch | 757 uW | | | flow |
+| Logic power, tt Liberty | stretch | 844 uW | | | flow |
 
-On the drawn core every conversion from 0.1 to 1.5 ns crosses after the ramps meet, and the code
-error is within 9 LSB at every corner. These still miss, each with three or more attempts in
-doc/failures.rst:
+The binding rows of one conversion (stretch, deviation, intercept, code error) are met at every
+corner on the drawn core. Still missed, each with its attempts in doc/failures.rst:
 
-- The intercept at ss_cold. The crossing comes 32 to 35 ns after 129 dT there: about 16 ns is
-  the comparator's delay on the drawn core (12.0, 15.9 and 9.0 ns at tt, ss_cold and ff_hot
-  from the ramps meeting, for a 0.1 ns interval on the ramps deck of signoff/core.toml, against
-  3 to 6 ns on the schematic), and the rest is ramp1's window and pedestal and ramp2's late
-  start. The wiring on out2 and on the first stage's outputs sets the delay; the stage changes
-  tried did not keep the offset and gain.
-- The stretch factor and the deviation at ff_hot. The short intervals there cross about 8 ns
-  later than the line through the long ones, which tilts the fit.
-- The mismatch rows, which carry the same terms with their spread: the stretch factor at ff_hot
-  and the intercept at tt and ss_cold.
+- The mismatch rows. At ff_hot, 10 of 30 samples give no crossing for the 0.1 ns conversion: the
+  bias block's own mismatch moves I1 (in sample 1 source_gate sits 95 mV above its level without
+  mismatch, so I1 is about half), and ramp1 then ends the 0.1 ns window at its designed pedestal,
+  under ramp2, so the comparator is never armed. At ss_cold the intercept's mean of 141.1 ps sits
+  close to the limit and its sigma of 24.2 ps follows I1.
 - The source current's wake at ff_hot (50.6 ns against 45) and the jitter estimate (a stretch
-  row). A filter on the sources' gate brought the estimate to 2.75 to 3.87 ps, but it was not
-  kept, as the source current had not settled after its bypass opened.
+  row).
+
+The intercept at each corner, split into the ramps' meeting and the comparator's delay, beside
+the budget of the architecture (1.5 ns interval on the ramps bench of signoff/core.toml, from
+`signoff run signoff/core.toml` on commit 904576b with tests/faults/c2_unit_open.patch brought up to the drawing; input-referred figures are the
+times over 129):
+
+| Term | Budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Ramps meet after 129 dT | at most 5 ns (38.8 ps) | 0.23 ns (1.8 ps) | 6.51 ns (50.4 ps) (missed) | -5.79 ns (-44.8 ps) |
+| Comparator's delay from the meeting to crossed | at most 8 ns at ss_cold (62.0 ps) | 8.71 ns (67.5 ps) | 11.37 ns (88.1 ps) (missed) | 6.91 ns (53.6 ps) |
+| Sum, input-referred | | 69.3 ps | 138.6 ps | 8.7 ps |
+| Intercept of the convert bench (best fit over ten intervals) | +-150 ps | 64.4 ps | 144.8 ps | 2.6 ps |
+
+The meeting includes ramp1's designed pedestal, which sets ramp1 about 6 to 10 mV under ramp2 at
+the reset's release and brings the meeting forward by about 4 to 5 ns; without it the meeting at
+ss_cold would come about 10 ns after 129 dT. The pedestal and I1's window, which moves with the
+corner, are in doc/failures.rst ("I1's window on the drawn core", "Ramp1's pedestal and the
+comparator's delay").
 
 The comparator needs time to recover from the overdrive that ends a conversion. At ss_cold a
 start less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns
@@ -118,16 +138,16 @@ start less than about 20 ns after ready, following a long conversion, crosses up
 model benches start their second conversion 38 ns after ready, as a conversion at 4 MS/s does
 after one of up to 1.25 ns.
 
-The tt column of the convert bench (extracted core):
+The tt column of the convert bench (extracted core, same run):
 
 | dT (ps) | 100 | 120 | 150 | 200 | 300 | 500 | 700 | 1000 | 1250 | 1500 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| code | 8 | 9 | 9 | 11 | 14 | 20 | 26 | 36 | 44 | 53 |
-| 129 dT / 4 ns | 3.22 | 3.87 | 4.84 | 6.45 | 9.67 | 16.13 | 22.57 | 32.25 | 40.31 | 48.37 |
-| crossing after start (ns) | 31.163 | 35.106 | 38.414 | 43.939 | 55.474 | 80.051 | 105.773 | 144.579 | 177.027 | 209.531 |
+| code | 5 | 5 | 7 | 8 | 12 | 17 | 24 | 34 | 42 | 50 |
+| 129 dT / 4 ns | 3.22 | 3.87 | 4.84 | 6.45 | 9.67 | 16.12 | 22.57 | 32.25 | 40.31 | 48.37 |
+| crossing after start (ns) | 21.348 | 24.020 | 28.080 | 34.664 | 46.781 | 72.029 | 97.596 | 136.832 | 169.617 | 202.398 |
 
-The codes sit up to 5 counts above 129 dT / 4 ns because the intercept (142.5 ps at the input:
-the comparator's delay and the steering at the output) is counted too.
+The codes sit up to 2.3 counts above 129 dT / 4 ns because the intercept (64.4 ps at the input:
+the comparator's delay less ramp1's pedestal, and the steering at the output) is counted too.
 
 ## Core layout
 
@@ -156,7 +176,7 @@ metal4 spines at typed x between the logic and the array:
   spines; the drawing stops with an error if one does.
 
 Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
-build/extracted/core.spice` on commit @COMMIT@:
+build/extracted/core.spice` on commit 904576b:
 
 | Figure | Drawn | Aim |
 |---|---|---|
@@ -224,8 +244,11 @@ loaded machine, of which the flow takes 102 s):
 
 Two commands do all the set-up on a fresh machine with the tools below installed:
 
-- `make typ` builds the logic's cosimulation library and runs the whole circuit at 27 C and 1.8 V
-  over ten intervals, printing each code against 129 dT / 4 ns.
+- `make typ` builds the logic's cosimulation library, draws the core and runs the whole circuit
+  at 27 C and 1.8 V over ten intervals from 0.1 to 1.5 ns on the extracted core (bench convert
+  at tt, into build/typ). It says so before it starts, runs about 18 minutes on one core with
+  nothing printed meanwhile, and then prints each code against 129 dT / 4 ns from the run's
+  post.log, one line an interval.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
   pending list. In a fresh clone on 8 cores the last run took 27 minutes (1598 s, `.ci/run` of
@@ -261,7 +284,7 @@ signoff/pending the verdict is SIGNOFF OPEN, and that is not a sign-off.
 | spice/ | one block a file (bias, sources, caparray, comparator, resetsw), core.spice and figslope_analog.spice joining them, figslope_logic.spice with the logic's port cells and d_cosim, figslope.spice for the macro |
 | rtl/ | figslope_ctrl.sv and its cosimulation wrapper |
 | bench/ | ngspice decks, one a bench, and core_schematic.spice for the block benches |
-| layout/ | core.tcl (Magic drawing of the core) and plot.py (core_layout.png) |
+| layout/ | core.tcl (Magic drawing of the core), comparator.tcl (the comparator block it draws), plot.py (core_layout.png) and ramp_figures.py (wiring, ratios and steps from the extraction) |
 | flow/ | OpenROAD-flow-scripts set-up of the logic (config.mk, SDC, post-CTS repair), run.sh and report.tcl of bench flow |
 | crossings/ | a configuration that adds the passives-against-transistors corners, for runs outside CI |
 | figslope/ | measurement code (raw files, crossing times, best-fit line, jitter estimate), the converter's model and its bench |
