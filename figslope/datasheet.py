@@ -162,10 +162,28 @@ def status(row, value):
     return "printed" if row.get("stretch") else "met"
 
 
-def row_table(rows, values, runs):
+def read_open_rows(path, config="figslope"):
+    """Names of the spec rows that stand open in the pending list, keyed CONFIG:spec:ROW."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}")
+    prefix = f"{config}:spec:"
+    with handle:
+        keys = [line.split()[0] for line in handle if line.strip()]
+    return {key[len(prefix):] for key in keys if key.startswith(prefix)}
+
+
+def row_table(rows, values, runs, open_rows=frozenset()):
+    """A row with no figure in the run is written as such only while it stands in the pending
+    list; anywhere else it stops the datasheet."""
     lines = []
     for row in rows:
         figures = values.get(row["name"])
+        if not figures and row["name"] in open_rows:
+            lines.append((row["name"], row.get("about", ""), limit_text(row), "none", "",
+                          source(row, runs), "no value (signoff/pending)"))
+            continue
         if not figures:
             raise DatasheetError(f"no figure for row {row['name']} in the run's values.csv")
         where, value = worst(row, figures)
@@ -254,7 +272,7 @@ def rst_table(header, lines):
     return "\n".join([rule, text(header), rule, *[text(line) for line in lines], rule])
 
 
-def document(rows, corners, values, run, records, ports, runs):
+def document(rows, corners, values, run, records, ports, runs, open_rows=frozenset()):
     conditions = [(c["name"], c["process"], f"{c['vdd']:g}", f"{c['temp']:g}", c.get("res", "typical"),
                    c.get("cap", "typical")) for c in corners]
     transfer = [(corner, f"{fit_line(r[:, 0], r[:, 2])[0]:.2f}",
@@ -292,7 +310,7 @@ def document(rows, corners, values, run, records, ports, runs):
         "Extracted core means that the run's cells.spice held the drawn core as Magic extracted it, with its wiring capacitance; the bias and the logic cells stay schematics.",
         "Printed rows gate nothing.",
         "",
-        rst_table(("Row", "What", "Limit", "Worst", "Corner", "Source", "Status"), row_table(rows, values, runs)),
+        rst_table(("Row", "What", "Limit", "Worst", "Corner", "Source", "Status"), row_table(rows, values, runs, open_rows)),
         "",
         "Missed rows stand open in signoff/pending, each with the attempts recorded in doc/failures.rst.",
         "Jitter is an estimate from .noise, because ngspice has no periodic noise analysis.",
@@ -344,6 +362,7 @@ def main(argv):
                         help="folder with values.csv and the bench runs, BENCH/CORNER/")
     parser.add_argument("--run", default="signoff run signoff/figslope.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--pending", default="signoff/pending")
     args = parser.parse_args(argv)
 
     try:
@@ -360,7 +379,8 @@ def main(argv):
         plot_transfer(records, plots)
         plot_dnl(dnl, plots)
         plot_wake(wake[0], plots)
-        text = document(rows, corners, values, args.run, records, read_ports("README.md"), args.runs)
+        text = document(rows, corners, values, args.run, records, read_ports("README.md"), args.runs,
+                        read_open_rows(args.pending))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 import pytest
 
-from figslope.datasheet import DatasheetError, conversion_records, read_ports, read_values, row_table, worst
+from figslope.datasheet import (DatasheetError, conversion_records, read_open_rows, read_ports, read_values,
+                                row_table, worst)
 
 STRETCH_ROW = {"name": "stretch", "figure": "convert.stretch", "min": 123.84, "max": 134.16}
 CURRENT_ROW = {"name": "sleep_current", "figure": "sleep.ivdda_ua", "max": 1, "unit": "uA"}
@@ -61,6 +62,24 @@ def test_a_bench_without_its_netlist_fails(tmp_path):
 def test_a_row_without_a_figure_fails(tmp_path):
     with pytest.raises(DatasheetError, match="sleep_current"):
         row_table([CURRENT_ROW], {}, tmp_path)
+    with pytest.raises(DatasheetError, match="sleep_current"):
+        row_table([CURRENT_ROW], {}, tmp_path, {"stretch_mismatch"})
+
+
+def test_an_open_row_without_a_figure_reads_no_value(tmp_path):
+    runs = cells(tmp_path, "sleep", "* The cells of bench sleep\n* core, extracted by Magic\n")
+    line = row_table([CURRENT_ROW], {}, runs, {"sleep_current"})[0]
+    assert line[3] == "none"
+    assert line[-1] == "no value (signoff/pending)"
+
+
+def test_open_rows_are_the_spec_keys_of_the_pending_list(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("figslope:spec:stretch_mismatch  10 of 30 samples\njitter  stretch row\n"
+                    "core:faults:x  another configuration\n")
+    assert read_open_rows(str(path)) == {"stretch_mismatch"}
+    with pytest.raises(DatasheetError, match="missing"):
+        read_open_rows(str(tmp_path / "missing"))
 
 
 # RUN FILES

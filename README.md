@@ -8,7 +8,9 @@ I1 (40 uA) charges C1 (150 fF) from start to stop. At stop, I2 = I1/16 charges C
 comparator sees the two ramps meet, 129 dT after start. A counter on the 250 MHz clock resolves
 that time in 4 ns counts, which is 31 ps at the input. The gain is set by ratios: I1 is four
 identical PMOS source units in parallel and I2 the other four in series, and C1 is the centre unit
-of a 3 by 3 MIM array whose other eight units form C2. Absolute current and capacitance cancel.
+of a 3 by 3 block of MIM units, ringed by dummies, whose other eight units form C2. Absolute
+current and capacitance cancel. An order arbiter in the sources block flags a stop that came
+before its start (stop_first), so start and stop may be free-running clocks.
 At wake the sources' gate rises from VSSA to its working point, driven by the reference diode's
 excess current, and passes it by 11 to 15 mV at tt and ss_cold before it settles (bench startup),
 so the first conversion needs no calibration.
@@ -16,10 +18,11 @@ so the first conversion needs no calibration.
 ```
              start  stop                       sleep  clk  rst_n
                |     |                           |     |     |
-         +-----v-----v------+ started, stopped +-v-----v-----v----------+
-         | sources          |----------------->| figslope_ctrl (SV)     |--> code[7:0]
-         | edge latches,    |  clear           | counter, arm, stop,    |--> valid, over
-         | unit array,      |<-----------------| reset, wake sequencing |--> ready
+         +-----v-----v------+ started, stopped,+-v-----v-----v----------+
+         | sources          | stop_first       | figslope_ctrl (SV)     |--> code[7:0]
+         | edge latches,    |----------------->| counter, arm, stop,    |--> valid, over, early
+         | order arbiter,   |  clear           | reset, wake sequencing |--> ready
+         | unit array,      |<-----------------|                        |
          | steering pairs   |                  +---^-------------+------+
          +--+--------+------+                      | crossed     | sleep_held
         I1  |        | I2                          |             | (pin OR flag)
@@ -62,10 +65,10 @@ cells.spice says which: its first line names the core as extracted by Magic wher
 labels every row of this configuration "on the schematic"; that label is wrong for the
 whole-circuit benches and stands in signoff/pending as a 'tool:' row.)
 
-Every figure below comes from the whole `signoff run signoff/figslope.toml` on commit 904576b
-in the project's folder, except the model rows, which come from `signoff sim
-signoff/figslope.toml model` on the same commit (the whole run's model bench had no scipy in
-that shell), and the ramps rows, from `signoff run signoff/core.toml` on the same drawing.
+Every figure below comes from the whole `signoff run signoff/figslope.toml` on commit 9ccc6a7
+in the project's folder (the same figures as the whole run on commit 904576b, whose design is
+the same), except the ramps rows, which come from `signoff run signoff/core.toml` on the same
+drawing.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
@@ -116,7 +119,7 @@ corner on the drawn core. Still missed, each with its attempts in doc/failures.r
 
 The intercept at each corner, split into the ramps' meeting and the comparator's delay, beside
 the budget of the architecture (1.5 ns interval on the ramps bench of signoff/core.toml, from
-`signoff run signoff/core.toml` on commit 904576b with tests/faults/c2_unit_open.patch brought up to the drawing; input-referred figures are the
+`signoff run signoff/core.toml` on commit 9ccc6a7; input-referred figures are the
 times over 129):
 
 | Term | Budget | tt | ss_cold | ff_hot |
@@ -251,10 +254,11 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   post.log, one line an interval.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
-  pending list. In a fresh clone on 8 cores the last run took 27 minutes (1598 s, `.ci/run` of
-  commit 8910836), of which 22 went to the rows and 5 to the planted faults. The 90 mismatch
-  samples take 53% of the CPU time of the rows and convert 18%, and convert's longest corner runs
-  11 minutes on its own.
+  pending list. On 8 cores the whole `signoff run signoff/figslope.toml` on commit 9ccc6a7 took
+  45 minutes (2,722 s), of which 2,222 s went to the rows and 499 s to the planted faults, against
+  an aim of 30 minutes for all of CI, which is not met (signoff/pending, ci_time). The 90
+  mismatch samples and convert's longest corner, which runs about 18 minutes on its own, set
+  most of it.
 
 `make flow-bench` takes the logic through OpenROAD-flow-scripts and times it (bench flow).
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
@@ -265,7 +269,8 @@ then prints the model's code-density DNL and INL from the parameter files of tho
 the last whole `signoff run signoff/figslope.toml` (its values.csv and run folders under
 build/signoff/figslope) and the models fitted in it. It needs matplotlib, which CI does not
 install, as CI does not write the datasheet. The committed datasheet was written from the run
-folder of `.ci/run` on commit 8910836.
+folder of `signoff run signoff/figslope.toml` on commit 9ccc6a7. A row that has no figure in
+the run is written as "no value" only while it stands in signoff/pending.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
 105 C, ff at 1.62 V and 105 C, ff at 0 C, and passives against transistors through
