@@ -116,6 +116,10 @@ corner on the drawn core. Still missed, each with its attempts in doc/failures.r
   close to the limit and its sigma of 24.2 ps follows I1.
 - The source current's wake at ff_hot (50.6 ns against 45) and the jitter estimate (a stretch
   row).
+- The drawn core's own aims, each a project's row in signoff/pending: I1's window within 20 ps
+  of dT at every corner, the ramps meeting at most 5 ns after 129 dT and the comparator's delay
+  at most 8 ns at ss_cold (table below), the area, the wiring on s1a, s1b and out2, and the
+  ramps' wiring ratio ("Core layout"), and CI's time ("Use").
 
 The intercept at each corner, split into the ramps' meeting and the comparator's delay, beside
 the budget of the architecture (1.5 ns interval on the ramps bench of signoff/core.toml, from
