@@ -274,7 +274,8 @@ means that the test comes later and is listed in signoff/pending.
      - minor
      - Not met. The whole ``signoff run signoff/figslope.toml`` on commit 9ccc6a7 took 2,722 s on
        8 cores (rows 2,222 s, faults 499 s); the README records it and signoff/pending holds the
-       aim of 30 minutes as ci_time.
+       aim of 30 minutes as ci_time. ``.ci/run`` on a clean clone of commit cdd92cd took
+       2,592 s.
      - .ci/run on a clean clone with an empty HOME
    * - W9
      - ``python3 -m pip install`` stops where python3 is externally managed (PEP 668).

@@ -260,7 +260,9 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
   pending list. On 8 cores the whole `signoff run signoff/figslope.toml` on commit 9ccc6a7 took
   45 minutes (2,722 s), of which 2,222 s went to the rows and 499 s to the planted faults, against
-  an aim of 30 minutes for all of CI, which is not met (signoff/pending, ci_time). The 90
+  an aim of 30 minutes for all of CI, which is not met (signoff/pending, ci_time). `.ci/run` on a
+  clean clone of commit cdd92cd with an empty HOME took 2,592 s (rows 2,049 s, faults 446 s):
+  pytest 90 passed, SIGNOFF PASS for core and SIGNOFF OPEN for figslope. The 90
   mismatch samples and convert's longest corner, which runs about 18 minutes on its own, set
   most of it.
 
