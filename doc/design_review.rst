@@ -231,8 +231,10 @@ means that the test comes later and is listed in signoff/pending.
        taper of three, and weak PMOS pull-ups hold the off gates. The window still moves
        with the corner (doc/failures.rst, "I1's window on the drawn core"); its best figure
        stands in signoff/pending.
-     - scratch copies of the ramps deck of signoff/core.toml (doc/failures.rst); bench convert
-       (row linearity)
+     - bench model (window1_s and settle1_s fitted on the extracted core: I1's window less dT
+       +3.0 to +6.9, +48.8 to +81.2 and -24.0 to -42.4 ps at tt, ss_cold and ff_hot, listed in
+       signoff/pending as i1_window); scratch copies of the ramps deck of signoff/core.toml
+       (doc/failures.rst); bench convert (row linearity)
    * - W4
      - ramp2's wiring matched ramp1's only in total; 1.75 fF from ramp_reset stepped ramp1 by
        17 mV at release.

@@ -33,8 +33,8 @@ drawn core extracted into the whole-circuit benches; the others from the run nam
      - three (below, "Jitter estimate"); the filter of attempt 3 reads 2.75 to 3.87 ps and was
        not kept
    * - I1's window within 20 ps of dT (project's row i1_window)
-     - -38 to -19 ps at tt, +20 to +38 ps at ss_cold, -94 to -56 ps at ff_hot, ramp1's pedestal
-       included
+     - +3.0 to +6.9 ps at tt, +48.8 to +81.2 ps at ss_cold, -24.0 to -42.4 ps at ff_hot (model
+       bench, pedestals fitted apart)
      - seven (below, "I1's window on the drawn core")
    * - ramps meeting at most 5 ns after 129 dT, comparator's delay at most 8 ns at ss_cold
        (ramps_meeting, comparator_delay_drawn)
@@ -582,7 +582,15 @@ I1's window on the drawn core
   ss_cold and 38 ps at ff_hot, most of it between 0.1 and 0.5 ns. Not met: the aim is within
   20 ps of dT at every corner; the best figure stands in signoff/pending.
 - The same probe, crossing times against dT: stretch 128.98, 128.34 and 128.98, intercept 63.8,
-  142.9 and 1.8 ps, deviation 6.9, 9.1 and 10.0 ps at tt, ss_cold and ff_hot.
+  142.9 and 1.8 ps, deviation 6.9, 9.1 and 10.0 ps at tt, ss_cold and ff_hot. The scratch
+  copies and the script that wrote them are not kept in the project.
+- The model bench (bench/model_ramps.sp, fitted by figslope/model_bench.py) already reads
+  ramp1's held level over a set of intervals on the extracted core and fits the pedestal apart
+  from the window, which the probe above could only estimate. From ``signoff run
+  signoff/figslope.toml`` on commit 9ccc6a7, I1's window less dT, -window1_s (1 - exp(-dT /
+  settle1_s)), is +3.0 to +6.9 ps at tt, +48.8 to +81.2 ps at ss_cold and -24.0 to -42.4 ps at
+  ff_hot from 0.1 to 1.5 ns. This is the figure that stands in signoff/pending (i1_window): met
+  at tt, missed at ss_cold and ff_hot, a spread of 124 ps over the corners.
 - The gates' own timing, from the same copies at 0.1 and 1.5 ns: gate_ramp1 and gate_dump1 cross
   195, 245 and 351 ps after start_q at ff_hot, tt and ss_cold, and 309, 398 and 575 ps after
   stop_q, so the crossings' window is longer than dT by 106, 139 and 199 ps at 1.5 ns (81, 110
@@ -601,8 +609,11 @@ Ramp1's pedestal and the comparator's delay
   ss_cold, and the intercept read 261.2 ps at ss_cold on the row-placed drawing.
 - Cause: the wiring on s1a, s1b and out2 (19.4, 17.7 and 15.1 fF) on their 23 and 75 kohm loads.
 - Fix kept: a designed early decision. ramp1's reset switch is wider than a ramp2 unit, so its
-  charge at release sets ramp1 below ramp2 by a pedestal that ramp2 crosses early, about 33 ps
-  of input at ss_cold. Probe of the previous entry, intercept from the crossing times:
+  charge at release moves ramp1 lower than a unit switch would, a pedestal that ramp2 crosses
+  early. With the steering's own charge ramp1 starts 0.9, 0.1 and 4.5 mV under ramp2 at tt,
+  ss_cold and ff_hot (model bench, pedestal1_v against pedestal2_v); the switch's own part is
+  about 33 ps of input at ss_cold. Probe of the previous entry, intercept from the crossing
+  times:
 
   =========== ======== ======== ======== =========================================
   W of XM1    tt       ss_cold  ff_hot   note

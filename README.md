@@ -133,9 +133,14 @@ times over 129):
 | Sum, input-referred | | 69.3 ps | 138.6 ps | 8.7 ps |
 | Intercept of the convert bench (best fit over ten intervals) | +-150 ps | 64.4 ps | 144.8 ps | 2.6 ps |
 
-The meeting includes ramp1's designed pedestal, which sets ramp1 about 6 to 10 mV under ramp2 at
-the reset's release and brings the meeting forward by about 4 to 5 ns; without it the meeting at
-ss_cold would come about 10 ns after 129 dT. The pedestal and I1's window, which moves with the
+The meeting includes ramp1's designed pedestal: ramp1's reset switch is wider than a ramp2 unit,
+which moves ramp1 some 6 to 10 mV lower at the reset's release than a unit switch would and
+brings the meeting forward by about 4 to 5 ns; with a unit switch the meeting at ss_cold would
+come about 10 ns after 129 dT. With the steering's own charge, ramp1 starts 0.9, 0.1 and 4.5 mV
+under ramp2 at tt, ss_cold and ff_hot (model bench, pedestal1_v against pedestal2_v). The model
+bench's fit also gives I1's window less dT: +3.0 to +6.9 ps at tt, +48.8 to +81.2 ps at ss_cold
+and -24.0 to -42.4 ps at ff_hot over 0.1 to 1.5 ns (window1_s and settle1_s), against an aim of
+20 ps. The pedestal and I1's window, which moves with the
 corner, are in doc/failures.rst ("I1's window on the drawn core", "Ramp1's pedestal and the
 comparator's delay").
 
