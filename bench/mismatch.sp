@@ -8,8 +8,9 @@ VPWR VPWR 0 {vdd_logic}
 
 * CONTROL
 * The logic is left out to keep the samples short. clear and sleep_held come through the kit
-* cells the logic drives them with, clear high for 12 ns between the conversions.
-Vclear clear_src 0 PWL(0 {vdd_logic} 30n {vdd_logic} 30.1n 0 100n 0 100.1n {vdd_logic} 112n {vdd_logic} 112.1n 0)
+* cells the logic drives them with, clear high for 32 ns between the conversions, as after a
+* short one.
+Vclear clear_src 0 PWL(0 {vdd_logic} 30n {vdd_logic} 30.1n 0 100n 0 100.1n {vdd_logic} 132n {vdd_logic} 132.1n 0)
 Xclear clear_src 0 0 VPWR VPWR clear sky130_fd_sc_hd__buf_2
 Vsleep sleep_src 0 0
 Xsleep sleep_src 0 0 0 VPWR VPWR sleep_held sky130_fd_sc_hd__or2_2

@@ -449,7 +449,8 @@ corners only, so the misses below show in these runs alone.
   the top of ramp1 to 0.478 V (ramp1_top_v), and s1 sits at 1.257 V (s1_v), so the units have
   0.36 V across them at 1.62 V. The four parallel units have 18.6 mV of margin and the bottom of
   the stack 19.0 mV, so the ratio most likely falls with their output resistance. Every convert figure at
-  ss_rc_low is therefore in doubt, and convert was not run there.
+  ss_rc_low is therefore in doubt, and the whole circuit's intercept is over 150 ps there
+  (failing). convert was not run there for this page.
 - comparator_offset at ff_rc_high: a sigma of 1.558844 mV over 10 samples against 0.67 mV
   (0.2933803 mV at ff_hot over the same 10 samples). The samples range from -3.3716 to
   2.4848 mV. Scratch copies of the run.sp of samples 2 and 3 (with signoff's start-up file)
@@ -483,6 +484,15 @@ benches use the schematics, bench/core_schematic.spice):
   resistor corner, which no locked corner pairs against the transistors. They are listed in
   signoff/pending (crossing-ss-rc-low, crossing-ff-rc-high), with the bias_wake misses at the
   hot crossings.
+- Short intervals at ff_rc_high, on the extracted core with the logic (bench short of
+  crossings/figslope.toml, 0.1, 0.12 and 0.15 ns at 4 MS/s, row short_codes):
+  ``signoff sim crossings/figslope.toml short --corner ff_rc_high`` reads missing_codes 2. The
+  0.1 ns interval gives no crossing; the logic returns over after 96 counts, past the next
+  start, so the 0.12 ns interval reads over too, and the 0.15 ns one converts. I1 is at its
+  lowest there and its window at its shortest, and ramp1 ends the 0.1 ns window at its designed
+  pedestal, under ramp2, so the comparator is never armed. Three attempts are in
+  doc/failures.rst ("Short intervals with R and C high at ff"); the miss stands in
+  signoff/pending (crossing-ff-rc-high).
 
 Not run
 -------

@@ -327,3 +327,15 @@ means that the test comes later and is listed in signoff/pending.
        stand in signoff/pending.
      - bench ramps of signoff/core.toml (figures meet_late_ns, comparator_delay_ns); bench
        convert (row intercept); bench mismatch (row intercept_mismatch)
+   * - Rearm
+     - A start within 3 ns of clear's fall was lost or mis-timed; free-running pins read 145.
+     - serious
+     - Master charged while the pin is low, late latch guards the release, longer clear, later
+       ready.
+     - benches walk, rearm
+   * - Short at ff, R high
+     - 0.1 and 0.12 ns read over at ff, 1.98 V, 105 C with R and C high.
+     - serious
+     - Not mended: narrowing ramp1's reset switch arms the comparator but puts the ss_cold
+       intercept over 150 ps.
+     - bench short of crossings/figslope.toml

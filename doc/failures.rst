@@ -41,6 +41,9 @@ drawn core extracted into the whole-circuit benches; the others from the run nam
      - 6.51 ns and 11.37 ns at ss_cold (``signoff run signoff/core.toml``)
      - four widths of ramp1's switch; three comparator stage changes on the row-placed drawing
        (below, "Comparator on the drawn core")
+   * - short_codes at ff_rc_high (crossings/figslope.toml, outside CI)
+     - 0.1 and 0.12 ns read over (missing_codes 2)
+     - three (below, "Short intervals with R and C high at ff")
    * - core area 20,000 um2, wiring of s1a, s1b and out2 at most 15 fF, ramps' wiring 8 to 1
        within 0.5% (core_area, comparator_wiring, ramp_wiring_ratio)
      - 30,960 um2; 19.37, 17.73 and 15.06 fF; 7.37 (below, "Ramp1's drift and the ballast")
@@ -509,10 +512,8 @@ Auto-zero after an overdrive
 - Fix: the deck's second start comes 50 ns after clear rises, as at 4 MS/s after a conversion of
   up to 1.25 ns at ss_cold. The pair then reads 129.44 and the model agrees within 0.30%
   (0.14% at tt, 0.34% at ff_hot).
-- Still open: the recovery itself. clear is high for 12 ns and ready rises as it falls, so a start
-  less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns (half
-  a count) late at ss_cold. At 4 MS/s that happens after a 1.5 ns conversion there. No bench
-  converts in that order, and the comparator's overdrive recovery has not been worked on.
+- Later the recovery itself was taken up (entry "Starts soon after clear's fall"): clear is now
+  held long enough for the auto-zero, and ready rises after it.
 
 Free-running start and stop
 ---------------------------
@@ -532,6 +533,82 @@ Free-running start and stop
   clear by half a clock, so the next conversion arms between a stop edge and the next start
   edge. Bench freerun feeds both phases (start edges 0.2 and 1.7 ns after clk); bench order
   and the logic bench take start first and stop first at 0.1 ns.
+
+Starts soon after clear's fall
+------------------------------
+
+- Failed: free-running start and stop whose phase walked slowly through clear's fall gave a
+  stretch factor of 145.42 and a deviation of 66.7 ps at ss_cold, and a start made 1 ns after
+  ready was lost at ss_cold and crossed 91 to 97 ps early at tt (whole circuit, extracted core).
+  No bench of the project placed a start within about 3 ns of clear's fall.
+- Cause, from scratch decks of the core and bias with clear timed as the logic times it and one
+  0.7 ns or 1.5 ns conversion ahead of a timed start (extracted core, signoff's start-up file):
+  the edge latch's master was precharged through two series PMOS only once clear and the pin
+  were both low, and was still at 0.8 V 1 ns after clear's fall at ss_cold; and clear was high
+  for 12 ns, so a start soon after its fall cut the comparator's auto-zero to 12 to 15 ns. The
+  auto-zero settles with a time constant of about 4 ns at ss_cold. After a 1.5 ns conversion a
+  0.1 ns interval crossed 4.98, 2.01, 0.79 and 0.28 ns late with 18, 22, 26 and 30 ns of
+  auto-zero there, and 1.24, 0.38, 0.13 and 0.05 ns late at tt. A start after an over-range
+  conversion crossed early by similar amounts. Twice the width of the auto-zero switches
+  changed nothing; load resistors 25% shorter cut the error by a third.
+- Attempts on the latch, each with a sweep of the start edge through clear's fall in 0.1 ns
+  steps at tt, ss_cold and ff_hot (same scratch decks, a 0.1 ns interval after 40 ns of clear):
+
+  1. The master pulled up through the pin alone, also while clear is high, and pulled down by
+     clear and the pin together: on the schematic a start 0.2 ns after clear_src began to fall
+     was caught 40 ps late at ss_cold and one at 0.1 ns 280 ps late, as clear's 0.1 ns edge was
+     still passing the slave's release.
+  2. A guard that marks the conversion when start_q rises before a copy of clear delayed by
+     four inverters of L = 0.5 um falls. On the extraction the copy fell 3.6 ns after clear at
+     ss_cold, so both release phases of free-running start and stop were guarded and every
+     conversion at 0.7 ns was dropped. With L = 0.15 um inverters the guard was short enough, but
+     an edge caught late raised start_q after the copy fell and was not marked. The guard's own
+     routing also put 20 fF more on start_q than on stop_q, which moved the ramps' meeting 4.5 ns
+     later at tt (bench ramps, meet_late_ns).
+  3. A late copy of the start latch released by the delayed clear, and an arbiter between it and
+     start_q two gates later: edges caught late were marked. Left were the master's charge sharing
+     with the node under it, which made the latch's delay depend on the time since clear fell,
+     and 4.5 fF from clear_b to ck and to the master in the drawn channel, which lengthened I1's
+     window by 10 to 15 ps for edges 0.1 to 0.4 ns after clear's fall at ss_cold.
+- Fix kept: attempt 3 with clear's device next to the master, clear_b's track moved off ck
+  and the master (0.72 fF left), and the delay chain at W = 0.84 um. In the sweep, edges up to
+  0.17 ns after clear's fall at ss_cold and 0.10 ns at tt are marked, none from 0.27, 0.20 and
+  0.05 ns on at ss_cold, tt and ff_hot, and every unmarked edge crosses within 0.4 ps
+  (input-referred) of the sweep's latest start. clear is held for 8 clocks, or 6 after a code of
+  47 or more so that a 1.5 ns frame at 4 MS/s re-arms in time at ss_cold, and ready rises on the
+  rising edge after clear's fall.
+- Benches walk and rearm keep both cases as rows. ``signoff sim signoff/figslope.toml walk`` and
+  ``rearm`` at each corner on this design read stretch factors of 128.84, 127.34 and 129.02 and
+  deviations of 9.00, 11.69 and 8.22 ps with start and stop free-running, and 0.74, 2.83 and
+  1.08 ps from the isolated line for starts 1 ns after ready, at tt, ss_cold and ff_hot.
+
+Short intervals with R and C high at ff
+---------------------------------------
+
+- Failed: at ff, 1.98 V, 105 C with R and C high (corner ff_rc_high of crossings/figslope.toml)
+  the 0.1 ns interval gives no crossing, and the 0.12 ns interval reads over because the logic
+  is still counting the 0.1 ns one to 96 when its start comes (bench short, row short_codes,
+  missing_codes 2, extracted core with the logic).
+- Cause: ramp1's reset switch is wider than a ramp2 unit, so ramp1 starts a few mV under ramp2
+  (the pedestal of "Ramp1's pedestal and the comparator's delay"). There I1 is about 29 uA, C is
+  high and I1's window is at its shortest, so a 0.1 ns window leaves ramp1 under ramp2 and the
+  comparator is never armed. The pedestal grows at ff and 1.98 V, where the switch's channel
+  charge is largest, while the intercept at ss_cold needs it.
+- Attempts, on scratch decks of the core and bias (extracted core, a 0.1 ns and a 1.5 ns
+  conversion 20 ns after an 8-clock clear, intercept from the two crossing times; the same decks
+  give 143.4 ps at ss_cold with the present 0.7 um switch and no crossing at 0.1 ns at
+  ff_rc_high):
+
+  1. ramp1's switch at W = 0.6 um (the extracted device edited): no crossing at 0.1 ns at
+     ff_rc_high, and the intercept at ss_cold 154.7 ps.
+  2. W = 0.5 um: the 0.1 ns interval crosses at ff_rc_high (intercept 31.5 ps there), but the
+     intercept at ss_cold is 166.0 ps.
+  3. W = 0.42 um, a ramp2 unit: crosses at ff_rc_high (54.8 ps), intercept 175.0 ps at ss_cold.
+
+- Not fixed. Every width that arms the comparator at ff_rc_high puts the intercept at ss_cold
+  over its 150 ps limit. A pedestal that does not grow at ff, or an arming of the comparator that
+  does not rest on ramp1 rising above ramp2, would be needed; neither was built. The switch stays
+  at 0.7 um and the miss stands in signoff/pending (crossing-ff-rc-high).
 
 I1's window on the drawn core
 -----------------------------

@@ -221,8 +221,161 @@ def freerun_figures(waves, limit_lsb=9):
     return figures, report
 
 
+def read_codes(waves, threshold):
+    bits = []
+    for index in range(CODE_BITS):
+        name = f"code{index}"
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+        bits.append(waves[name])
+    return sample_codes(waves["time"], bits, waves["valid"], threshold)
+
+
+def walk_figures(waves):
+    """Crossing times of free-running start and stop whose phase to clk walks.
+
+    Each valid code is traced back to the start latch's output (started), the start pin edge
+    before it, the stop pin edge after that, and the crossing in between, so a conversion is
+    timed from the edge that the latch caught. Conversions dropped with early give no code and
+    are left out.
+    """
+    for name in ("time", "start", "stop", "started", "crossed", "valid"):
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+    time = waves["time"]
+    threshold = 0.5 * np.max(waves["start"])
+    moments, codes = read_codes(waves, threshold)
+    starts = crossings(time, waves["start"], threshold)
+    stops = crossings(time, waves["stop"], threshold)
+    caught = crossings(time, waves["started"], threshold)
+    rises = crossings(time, waves["crossed"], threshold)
+
+    intervals, outputs, kept, report = [], [], [], []
+    for moment, code in zip(moments, codes):
+        strobe = moment - CLOCK / 2
+        latch = caught[caught < strobe]
+        if latch.size == 0:
+            raise MeasureError(f"no start latch output before the code at {moment * 1e9:.1f} ns")
+        latch = latch[-1]
+        edge = starts[starts < latch]
+        if edge.size == 0 or latch - edge[-1] > CLOCK:
+            raise MeasureError(f"no start edge within a clock before the latch output at {latch * 1e9:.1f} ns")
+        edge = edge[-1]
+        stop = first_after(stops, edge, "stop")
+        cross = rises[(rises > latch) & (rises < strobe)]
+        if cross.size == 0:
+            report.append(f"walk start={edge * 1e9:8.3f}ns code={code:3d} no crossing")
+            kept.append((stop - edge, code))
+            continue
+        intervals.append(stop - edge)
+        outputs.append(cross[0] - edge)
+        kept.append((stop - edge, code))
+        report.append(f"walk start={edge * 1e9:8.3f}ns dt={intervals[-1] * 1e12:7.1f}ps code={code:3d} "
+                      f"crossing={outputs[-1] * 1e9:8.3f}ns")
+    if len(np.unique(np.round(np.array(intervals) * 1e11))) < 3:
+        raise MeasureError("walk needs crossings at three or more intervals")
+    figures = line_figures(np.array(intervals), np.array(outputs))
+    dt, code = np.array(kept).T
+    figures["code_error_lsb"] = np.max(np.abs(code_errors(code, dt)))
+    figures["conversions"] = len(intervals)
+    if "early" in waves:
+        figures["earlies"] = crossings(time, waves["early"], threshold).size
+    return figures, report
+
+
+def rearm_figures(waves, near=5e-9, far=30e-9):
+    """Crossings of starts made right after ready against the line of isolated ones.
+
+    A start less than near after the last rise of ready is taken as made from ready, one more
+    than far after it as isolated. The isolated conversions with a stop give the line; each
+    start made from ready with a stop must give a valid code that is not over, and its
+    crossing is held against that line, input-referred. The first conversion of the run, which
+    follows power-down, is reported apart from the others.
+    """
+    for name in ("time", "start", "stop", "ready", "crossed", "valid", "over"):
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+    time = waves["time"]
+    threshold = 0.5 * np.max(waves["start"])
+    starts = crossings(time, waves["start"], threshold)
+    if starts.size == 0:
+        raise MeasureError("no start edge")
+    stops = crossings(time, waves["stop"], threshold)
+    readies = crossings(time, waves["ready"], threshold)
+    rises = crossings(time, waves["crossed"], threshold)
+    strobes = crossings(time, waves["valid"], threshold)
+
+    bounds = np.append(starts[1:], np.inf)
+    isolated, made = [], []
+    for index, (start, bound) in enumerate(zip(starts, bounds)):
+        before = readies[readies < start]
+        if before.size == 0:
+            raise MeasureError(f"no rise of ready before the start at {start * 1e9:.3f} ns")
+        wait = start - before[-1]
+        if near <= wait <= far:
+            raise MeasureError(f"start at {start * 1e9:.3f} ns is {wait * 1e9:.1f} ns after ready")
+        stop = stops[(stops > start) & (stops < start + near)]
+        if stop.size == 0:
+            continue
+        cross = rises[(rises > start) & (rises < bound)]
+        strobe = strobes[(strobes > start) & (strobes < bound)]
+        over = strobe.size > 0 and np.interp(strobe[0] + CLOCK / 2, time, waves["over"]) > threshold
+        record = (index, stop[0] - start, cross[0] - start if cross.size else None,
+                  strobe.size == 1 and not over)
+        (made if wait < near else isolated).append(record)
+
+    lined = [(dt, out) for _, dt, out, _ in isolated if out is not None]
+    if len(lined) < 2:
+        raise MeasureError(f"{len(lined)} isolated conversions with a crossing, two needed")
+    slope, offset, _ = fit_line(*np.array(lined).T)
+
+    report = [f"isolated dt={dt * 1e12:7.1f}ps crossing={out * 1e9:8.3f}ns" for dt, out in lined]
+    figures = {"rearm_lost": 0}
+    errors = []
+    for index, dt, out, coded in made:
+        if out is None or not coded:
+            figures["rearm_lost"] += 1
+            report.append(f"from ready dt={dt * 1e12:7.1f}ps lost")
+            continue
+        error = (out - (slope * dt + offset)) / STRETCH * 1e12
+        report.append(f"from ready dt={dt * 1e12:7.1f}ps crossing={out * 1e9:8.3f}ns "
+                      f"off the line {error:+.2f}ps")
+        if index == 0:
+            figures["rearm_wake_error_ps"] = abs(error)
+        else:
+            errors.append(error)
+    if not made:
+        raise MeasureError("no start made from ready")
+    if errors:
+        figures["rearm_error_ps"] = np.max(np.abs(errors))
+    return figures, report
+
+
+def short_figures(waves):
+    """Starts that give no valid code before the next start, or a code with over."""
+    for name in ("time", "start", "valid", "over"):
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+    time = waves["time"]
+    threshold = 0.5 * np.max(waves["start"])
+    starts = crossings(time, waves["start"], threshold)
+    if starts.size == 0:
+        raise MeasureError("no start edge")
+    strobes = crossings(time, waves["valid"], threshold)
+    bounds = np.append(starts[1:], time[-1])
+    missing, report = 0, []
+    for start, bound in zip(starts, bounds):
+        strobe = strobes[(strobes > start) & (strobes < bound)]
+        over = strobe.size > 0 and np.interp(strobe[0] + CLOCK / 2, time, waves["over"]) > threshold
+        coded = strobe.size == 1 and not over
+        missing += not coded
+        report.append(f"start at {start * 1e9:.1f} ns: " + ("code" if coded else "over" if over else "no code"))
+    return {"missing_codes": missing}, report
+
+
 BENCHES = {"convert": convert_figures, "mismatch": mismatch_figures, "wake": wake_figures,
-           "freerun": freerun_figures}
+           "freerun": freerun_figures, "walk": walk_figures, "rearm": rearm_figures,
+           "short": short_figures}
 
 
 def main(argv):

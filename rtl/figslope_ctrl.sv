@@ -17,7 +17,9 @@ module figslope_ctrl (
 );
 
   localparam logic [3:0] WAKE_LAST  = 4'd9;   // 10 clocks in WAKE, 12 from the pin
-  localparam logic [3:0] RESET_LAST = 4'd2;   // clear held for 3 clocks
+  localparam logic [3:0] RESET_LAST = 4'd7;   // clear held for 8 clocks
+  localparam logic [3:0] SHORT_LAST = 4'd5;   // 6 clocks after a long crossing
+  localparam logic [6:0] LONG_COUNT = 7'd47;
   localparam logic [6:0] OVER_COUNT = 7'd96;
   localparam logic [1:0] LONE_LAST  = 2'd2;   // stopped alone on 3 edges in a row
 
@@ -33,6 +35,7 @@ module figslope_ctrl (
   logic [3:0] phase_count;  // clocks spent in WAKE or RESET
   logic [6:0] count;        // clocks since the synchronised start
   logic [1:0] lone_count;
+  logic       reset_short;  // RESET after a crossing at LONG_COUNT or later
   logic       sleep_meta;
   logic [1:0] started_sync;
   logic [1:0] stopped_sync;
@@ -89,9 +92,10 @@ module figslope_ctrl (
   assign first_seen = first_sync[1];
 
   // STOP BEFORE START
-  // The core's arbiter raises stop_first when the stop latch fired ahead of the start latch,
-  // as it does when clear falls between a start edge and its stop edge. Such a conversion
-  // ends in RESET with no code. A stop with no start behind it is left to the lone-stop rule.
+  // The core raises stop_first when the stop latch fired ahead of the start latch, as it does
+  // when clear falls between a start edge and its stop edge, and when the start latch fired so
+  // soon after clear's fall that it may have caught its edge late. Such a conversion ends in
+  // RESET with no code. A stop with no start behind it is left to the lone-stop rule.
   assign abort = first_seen && ((state == ARMED && start_seen) || state == CONVERT);
 
   // SEQUENCE
@@ -101,12 +105,14 @@ module figslope_ctrl (
       phase_count <= 4'd0;
       count       <= 7'd0;
       lone_count  <= 2'd0;
+      reset_short <= 1'b0;
       clear_rise  <= 1'b1;
       armed       <= 1'b0;
     end else if (abort) begin
       state       <= RESET;
       phase_count <= 4'd0;
       lone_count  <= 2'd0;
+      reset_short <= 1'b0;
       clear_rise  <= 1'b1;
       armed       <= 1'b0;
     end else begin
@@ -139,6 +145,7 @@ module figslope_ctrl (
               state       <= RESET;
               phase_count <= 4'd0;
               lone_count  <= 2'd0;
+              reset_short <= 1'b0;
               clear_rise  <= 1'b1;
               armed       <= 1'b0;
             end else begin
@@ -153,14 +160,18 @@ module figslope_ctrl (
           if (finish) begin
             state       <= RESET;
             phase_count <= 4'd0;
+            reset_short <= cross_seen && count >= LONG_COUNT;
             clear_rise  <= 1'b1;
           end else begin
             count <= count + 7'd1;
           end
         end
 
+        // clear is held for 8 clocks, which the comparator's auto-zero needs after the ramps'
+        // reset at ss_cold. After a crossing at count 47 or later, 6 clocks keep the next frame
+        // of 250 ns armed before its start; the ramps then held less than 1.4 ns of charge.
         RESET: begin
-          if (phase_count == RESET_LAST) begin
+          if (phase_count == (reset_short ? SHORT_LAST : RESET_LAST)) begin
             state      <= ARMED;
             clear_rise <= 1'b0;
             armed      <= 1'b1;
@@ -196,14 +207,15 @@ module figslope_ctrl (
 
   assign clear = clear_rise | (shift & clear_fall);
 
-  // With shift set, ready rises on the rising edge after clear's fall, so no output but clear
-  // is launched by the falling edge.
+  // ready rises on the rising edge after clear's fall, half a clock or a clock after it. A start
+  // edge close to clear's fall is dropped by the core's arming guard, so ready waits past that
+  // window, and no output but clear is launched by the falling edge.
   always_ff @(posedge clk or posedge hold) begin
     if (hold) armed_late <= 1'b0;
     else      armed_late <= armed;
   end
 
-  assign ready = armed & (armed_late | ~shift);
+  assign ready = armed & armed_late;
 
   // RESULT
   // Kept through sleep, so over, early and code stand until the next conversion.

@@ -21,20 +21,22 @@ XMPA y a upper VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*
 .ends sources_nor2
 
 * EDGE LATCH
-* Master-slave flip-flop with D tied high. The master node is pulled up while clk is low,
-* so a clk that is already high when clear falls sets nothing until its next rising edge.
+* Master-slave flip-flop with D tied high. The master is pulled up whenever the pin is low,
+* through clear too, so a latch released by clear is ready at once. While clear is high a pin
+* edge pulls the master down, so a pin that is already high when clear falls sets nothing until
+* its next rising edge.
 .subckt sources_latch clk clear awake q VDDA VSSA
 * The pin is gated by awake, so edges on start and stop draw nothing from VDDA in sleep.
 * The gated clock sits low in sleep, and the edge it makes at release with the pin high
 * comes while clear is still held.
 Xclk_b clk awake ck_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68 $ pin device next to the output
 Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36 $ drives three gates
-Xclear_b clear clear_b VDDA VSSA sources_inv
+Xclear_b clear clear_b VDDA VSSA sources_inv wn=1.68 wp=3.36 $ a sharp release of the slave; its track keeps off ck and the master
 
 * master
-XMPM1 upper ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMPM2 master clear upper VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMNM master clear VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPM master ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ recharges the master soon after the pin falls
+XMNM1 master clear lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clear next to the master: once released, the master shares no charge with lower, so the latch's delay does not depend on how long ago clear fell
+XMNM2 lower ck VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 Xmaster_b master master_b VDDA VSSA sources_inv
 XMNKM master master_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XMPKM master master_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
@@ -53,6 +55,30 @@ XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=
 XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 .ends sources_latch
 
+* LATE LATCH
+* The edge latch's input and slave for the arming guard, with one light output stage, so it
+* fires ahead of the edge latch on an edge that both catch. enable gates the pin as awake does.
+.subckt sources_flag clk clear enable q VDDA VSSA
+Xclk_b clk enable ck_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68
+Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36
+Xclear_b clear clear_b VDDA VSSA sources_inv wn=1.68 wp=3.36
+XMPM master ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNM1 master clear lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNM2 lower ck VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+Xmaster_b master master_b VDDA VSSA sources_inv
+XMNKM master master_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKM master master_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMNS1 slave_b master s1 VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNS2 s1 ck s2 VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNS3 s2 clear_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPS1 s3 master VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPS2 slave_b ck_b s3 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPS3 slave_b clear_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xq slave_b q VDDA VSSA sources_inv wn=1 wp=2.5
+XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+.ends sources_flag
+
 .subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped stop_first ramp_reset VDDA VSSA
 
 * EDGE LATCHES
@@ -70,7 +96,27 @@ Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stop
 * edge came before the start edge, as when clear falls between the two.
 Xstart_first_b start_q stop_first_b start_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
 Xstop_first_b stop_q start_first_b stop_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
-Xstop_first stop_first_b stop_first VDDA VSSA sources_inv
+Xstop_first stop_first_b too_close_b stop_first VDDA VSSA sources_nand2
+
+* ARMING GUARD
+* A pin edge that comes while clear is falling meets a half-discharged master or a half-released
+* slave and is caught late, by up to about 1 ns at ss_cold. A late copy of the start latch is
+* released by clear_g, four gates after clear. When the start latch fires first, its edge came
+* before the late latch's release, and the guard's arbiter pulls too_close_b low. The logic takes
+* it as a stop ahead of start: that conversion gives no code, and clear's next fall moves by half
+* a clock. The guard must end less than 0.5 ns after clear's fall, or a 1.5 ns interval of
+* free-running start and stop could find both release phases guarded.
+Xguard1 clear guard1 VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xguard2 guard1 guard2 VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xguard3 guard2 guard3 VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xguard4 guard3 clear_g VDDA VSSA sources_inv wn=0.84 wp=1.68
+Xstart_late start clear_g awake late_q VDDA VSSA sources_flag
+Xstart_delay1 start_q start_delay1 VDDA VSSA sources_inv
+Xstart_delay start_delay1 start_delay VDDA VSSA sources_inv $ behind the late latch on an edge that both latches catch
+Xclose start_delay late_first_b too_close_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
+Xlate_first late_q too_close_b late_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
+Xstop_late stop awake stop_late_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68 $ load twin of the late latch's gate on the stop pin
+Xstop_delay1 stop_q stop_delay1 VDDA VSSA sources_inv $ load twin on the stop latch
 
 * OUTPUT COPIES
 * The logic and the I2 steering hang on buffered copies, so the latch nodes carry the timed loads only.

@@ -313,3 +313,173 @@ def test_main_fails_on_a_garbled_freerun_file(tmp_path, capsys):
     path.write_bytes(path.read_bytes().replace(b"No. Points:", b"No. Pints:"))
     assert measure.main(["measure", "freerun", str(path)]) == 1
     assert "freerun" in capsys.readouterr().err
+
+
+# FREE-RUNNING START AND STOP WITH A WALKING PHASE
+def walk_waves(conversions, latch=0.4, step=0.02):
+    """Start and stop pins running every 4 ns; each conversion (start time, interval, output,
+    code) has its start latch fire latch ns after its start edge, a crossing and a strobe.
+    A latch time below zero puts the latch output after the pin edge 4 ns earlier."""
+    level, edge = 1.8, 0.05 * NS
+    end = max(at + out for at, _, out, _ in conversions) + 40
+    time = np.arange(0, end * NS, step * NS)
+    pin_starts, pin_stops = [], []
+    for at, dt, _, _ in conversions:
+        pin_starts += [at - 8, at - 4, at]
+        pin_stops += [at - 8 + dt, at - 4 + dt, at + dt]
+    strobes = [(at + out + 10) * NS for at, _, out, _ in conversions]
+    waves = {
+        "time": time,
+        "start": pulse_train(time, np.array(pin_starts) * NS, 1.9 * NS, edge, level),
+        "stop": pulse_train(time, np.array(pin_stops) * NS, 1.9 * NS, edge, level),
+        "started": pulse_train(time, [(at + latch) * NS for at, _, _, _ in conversions], 20 * NS, edge, level),
+        "crossed": pulse_train(time, [(at + out) * NS for at, _, out, _ in conversions], 8 * NS, edge, level),
+        "valid": pulse_train(time, strobes, 4 * NS, edge, level),
+    }
+    for bit in range(8):
+        wave = np.zeros_like(time)
+        for index, (_, _, _, code) in enumerate(conversions):
+            if code >> bit & 1:
+                stop = strobes[index + 1] if index + 1 < len(strobes) else time[-1] + 1
+                wave[(time >= strobes[index]) & (time < stop)] = level
+        waves[f"code{bit}"] = wave
+    return waves
+
+
+def walk_case(bow=(0.0, 0.0, 0.0, 1.29, 0.0, 0.0)):
+    intervals = np.array([0.3, 0.3, 0.7, 0.7, 1.25, 1.25])
+    outputs = 129 * intervals + 8 + np.array(bow)
+    codes = np.round(outputs / 4).astype(int)
+    at = 100 + 250 * np.arange(len(intervals))
+    return intervals, outputs, list(zip(at, intervals, outputs, codes))
+
+
+def test_walk_known_answer(tmp_path):
+    intervals, outputs, conversions = walk_case()
+    path = tmp_path / "walk.raw"
+    write_raw(path, walk_waves(conversions))
+    figures, report = measure.walk_figures(read_raw(path))
+    expected = line_figures(intervals * NS, outputs * NS)
+    assert figures["stretch"] == pytest.approx(expected["stretch"], rel=1e-4)
+    assert figures["inl_ps"] == pytest.approx(expected["inl_ps"], abs=0.1)
+    assert figures["inl_ps"] > 5
+    assert figures["intercept_ps"] == pytest.approx(expected["intercept_ps"], abs=0.1)
+    codes = np.array([code for _, _, _, code in conversions])
+    assert figures["code_error_lsb"] == pytest.approx(np.max(np.abs(codes - 129 * intervals / 4)))
+    assert figures["conversions"] == 6
+    assert len(report) == 6
+
+
+def test_walk_times_from_the_edge_the_latch_caught():
+    # the latch output of each conversion moved back by one pin period marks the edge 4 ns
+    # earlier as the caught one, so every output grows by 4 ns
+    _, _, conversions = walk_case(bow=(0,) * 6)
+    quick, _ = measure.walk_figures(walk_waves(conversions, latch=0.4))
+    early, _ = measure.walk_figures(walk_waves(conversions, latch=-3.6))
+    assert quick["stretch"] == pytest.approx(129, rel=1e-4)
+    assert quick["intercept_ps"] == pytest.approx(8e3 / 129, abs=0.2)
+    assert early["intercept_ps"] - quick["intercept_ps"] == pytest.approx(4e3 / 129, abs=0.2)
+
+
+def test_walk_needs_three_intervals_and_every_vector():
+    _, _, conversions = walk_case()
+    two = [c for c in conversions if c[1] != 1.25]
+    with pytest.raises(MeasureError, match="three"):
+        measure.walk_figures(walk_waves(two))
+    waves = walk_waves(conversions)
+    del waves["started"]
+    with pytest.raises(MeasureError, match="started"):
+        measure.walk_figures(waves)
+
+
+# STARTS MADE FROM READY
+def rearm_waves(conversions, step=0.02):
+    """Conversions in order, each (wait after ready, interval or None, output or None, over),
+    ready rising 300 ns apart and falling 10 ns after each start."""
+    level, edge = 1.8, 0.05 * NS
+    readies = 50 + 300 * np.arange(len(conversions))
+    time = np.arange(0, (readies[-1] + 300) * NS, step * NS)
+    starts = [r + wait for r, (wait, _, _, _) in zip(readies, conversions)]
+    stops = [s + dt for s, (_, dt, _, _) in zip(starts, conversions) if dt is not None]
+    crossings_at = [s + out for s, (_, _, out, _) in zip(starts, conversions) if out is not None]
+    strobes = [s + (out if out is not None else 200) + 10 for s, (_, _, out, _) in zip(starts, conversions)]
+    overs = [at for at, (_, _, _, over) in zip(strobes, conversions) if over]
+    return {
+        "time": time,
+        "start": pulse_train(time, np.array(starts) * NS, 2 * NS, edge, level),
+        "stop": pulse_train(time, np.array(stops) * NS, 2 * NS, edge, level),
+        "ready": pulse_train(time, readies * NS, 10 * NS, edge, level),
+        "crossed": pulse_train(time, np.array(crossings_at) * NS, 8 * NS, edge, level),
+        "valid": pulse_train(time, np.array(strobes) * NS, 4 * NS, edge, level),
+        "over": pulse_train(time, np.array(overs) * NS, 40 * NS, edge, level),
+    }
+
+
+def line_out(dt):
+    return 129 * dt + 8
+
+
+@pytest.mark.parametrize("order", [[0, 1], [1, 0]])
+def test_rearm_known_answer_in_both_orders(order):
+    late = [(1, 1.5, line_out(1.5) + 1.29, False), (1, 0.1, line_out(0.1) - 2.58, False)]
+    conversions = [(1, 1.5, line_out(1.5) + 0.645, False), (40, 0.1, line_out(0.1), False)]
+    conversions += [late[i] for i in order] + [(40, 1.5, line_out(1.5), False)]
+    figures, report = measure.rearm_figures(rearm_waves(conversions))
+    assert figures["rearm_error_ps"] == pytest.approx(20.0, abs=0.05)
+    assert figures["rearm_wake_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["rearm_lost"] == 0
+    assert len(report) == 5
+
+
+def test_rearm_counts_lost_and_over_starts():
+    conversions = [(1, 1.5, line_out(1.5), False), (40, 0.1, line_out(0.1), False),
+                   (1, 1.5, None, False), (1, 0.1, None, True), (40, 1.5, line_out(1.5), False),
+                   (40, None, None, True), (1, 0.1, line_out(0.1) + 0.129, False)]
+    figures, _ = measure.rearm_figures(rearm_waves(conversions))
+    assert figures["rearm_lost"] == 2
+    assert figures["rearm_error_ps"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_rearm_fails_without_a_line_or_with_a_start_between_classes():
+    conversions = [(1, 1.5, line_out(1.5), False), (40, 0.1, line_out(0.1), False),
+                   (1, 0.1, line_out(0.1), False)]
+    with pytest.raises(MeasureError, match="isolated"):
+        measure.rearm_figures(rearm_waves(conversions))
+    conversions += [(12, 1.5, line_out(1.5), False)]
+    with pytest.raises(MeasureError, match="after ready"):
+        measure.rearm_figures(rearm_waves(conversions))
+    waves = rearm_waves(conversions[:3] + [(40, 1.5, line_out(1.5), False)])
+    del waves["over"]
+    with pytest.raises(MeasureError, match="over"):
+        measure.rearm_figures(waves)
+
+
+# SHORT INTERVALS
+def short_waves(strobes, overs, step=0.05):
+    level, edge = 1.8, 0.05 * NS
+    time = np.arange(0, 800 * NS, step * NS)
+    starts = np.array([50.0, 300.0, 550.0]) * NS
+    return {
+        "time": time,
+        "start": pulse_train(time, starts, 2 * NS, edge, level),
+        "valid": pulse_train(time, np.array(strobes) * NS, 4 * NS, edge, level),
+        "over": pulse_train(time, np.array(overs) * NS, 40 * NS, edge, level),
+    }
+
+
+def test_short_counts_starts_without_a_code():
+    figures, report = measure.short_figures(short_waves([80.0, 330.0, 580.0], []))
+    assert figures["missing_codes"] == 0
+    assert len(report) == 3
+    # an over that ends past the next start takes both, and a lone missing strobe counts once
+    figures, _ = measure.short_figures(short_waves([445.0, 580.0], [445.0]))
+    assert figures["missing_codes"] == 2
+    figures, _ = measure.short_figures(short_waves([80.0, 580.0], []))
+    assert figures["missing_codes"] == 1
+
+
+def test_short_needs_over():
+    waves = short_waves([80.0, 330.0, 580.0], [])
+    del waves["over"]
+    with pytest.raises(MeasureError, match="over"):
+        measure.short_figures(waves)

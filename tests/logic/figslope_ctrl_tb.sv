@@ -149,6 +149,24 @@ module figslope_ctrl_tb;
 
   always @(posedge sleep_held) pending = 1'b0;
 
+  // RESET LENGTH
+  // After a code clear stays high for 8 clocks, or 6 after a code of 47 or more, and half a
+  // clock longer once its release has moved to the falling edge.
+  real clear_rose = 0.0;
+  int  hold_want  = 0;            // clocks of clear after the last code, 0 where none is judged
+
+  always @(posedge clear) clear_rose = $realtime;
+  always @(posedge sleep_held or negedge rst_n) hold_want = 0;
+
+  always @(negedge clear) begin
+    automatic real held = $realtime - clear_rose;
+    automatic real want = hold_want * PERIOD + (dut.shift ? PERIOD / 2 : 0.0);
+    if (hold_want > 0)
+      check(held - want < 0.5 && want - held < 0.5,
+            $sformatf("clear held %0.2f ns after a code, %0.2f ns wanted", held, want));
+    hold_want = 0;
+  end
+
   always @(negedge clk) begin
     if (!rst_n) begin
       held_code    = 8'd0;
@@ -174,6 +192,7 @@ module figslope_ctrl_tb;
         pending   = 1'b0;
         held_code = code;
         held_over = over;
+        hold_want = (!over && code >= 8'd47) ? 6 : 8;
       end else begin
         check(code == held_code && over == held_over, "code or over changed without valid");
         check(early || !early_before, "early fell without valid");
@@ -259,11 +278,10 @@ module figslope_ctrl_tb;
   endfunction
 
   // Wake from a falling edge of the sleep pin or of the reset: sleep_flag must fall at the
-  // second clock edge and ready rise at the twelfth, or at the thirteenth once clear's
-  // release has moved to the falling edge.
+  // second clock edge and ready rise at the thirteenth, one edge after clear's fall, or half
+  // a clock after it once clear's release has moved to the falling edge.
   task automatic check_wake(input string where);
     int from = edges;
-    int ready_want = dut.shift ? 13 : 12;
     int flag_edge = -1;
     int ready_edge = -1;
     int n = 0;
@@ -274,7 +292,7 @@ module figslope_ctrl_tb;
       if (ready && ready_edge < 0) ready_edge = edges - from;
     end
     check(flag_edge == 2, $sformatf("sleep_flag fell at edge %0d %s", flag_edge, where));
-    check(ready_edge == ready_want, $sformatf("ready rose at edge %0d %s", ready_edge, where));
+    check(ready_edge == 13, $sformatf("ready rose at edge %0d %s", ready_edge, where));
   endtask
 
   // Phase of clear's last fall after a rising clock edge, which come at 2 ns + 4k ns.

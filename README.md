@@ -10,7 +10,8 @@ that time in 4 ns counts, which is 31 ps at the input. The gain is set by ratios
 identical PMOS source units in parallel and I2 the other four in series, and C1 is the centre unit
 of a 3 by 3 block of MIM units, ringed by dummies, whose other eight units form C2. Absolute
 current and capacitance cancel. An order arbiter in the sources block flags a stop that came
-before its start (stop_first), so start and stop may be free-running clocks.
+before its start, and an arming guard flags a start edge that came as the converter was being
+armed (both on stop_first), so start and stop may be free-running clocks.
 At wake the sources' gate rises from VSSA to its working point, driven by the reference diode's
 excess current, and passes it by 11 to 15 mV at tt and ss_cold before it settles (bench startup),
 so the first conversion needs no calibration.
@@ -50,9 +51,9 @@ so the first conversion needs no calibration.
 | sleep | in | high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off |
 | code[7:0] | out | count from start to crossing; held until the next code |
 | valid | out | one-cycle strobe with each code; none for a conversion cut by sleep or ended by early |
-| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock, so start and stop may be free-running clocks at any phase |
+| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge), or the start edge came while the converter was being armed (up to about 0.2 ns after clear's fall at ss_cold); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock. Start and stop may therefore be free-running clocks at any phase: with their phase walking through clear's fall they convert within the stretch and deviation limits at every corner (bench walk, 0.3 to 1.25 ns) |
 | over | out | no crossing within 96 counts of start (missing or late stop); code 255 |
-| ready | out | converter armed |
+| ready | out | converter armed and auto-zeroed: rises on the rising clk edge after the converter's release, once the comparator has auto-zeroed for 26 ns or more; a start at any time after ready converts within the limits (bench rearm) |
 
 ## Results
 
@@ -144,11 +145,15 @@ and -24.0 to -42.4 ps at ff_hot over 0.1 to 1.5 ns (window1_s and settle1_s), ag
 corner, are in doc/failures.rst ("I1's window on the drawn core", "Ramp1's pedestal and the
 comparator's delay").
 
-The comparator needs time to recover from the overdrive that ends a conversion. At ss_cold a
-start less than about 20 ns after ready, following a long conversion, crosses up to about 2 ns
-(half a count) late. At 4 MS/s that happens only after a 1.5 ns conversion. The mismatch and
-model benches start their second conversion 38 ns after ready, as a conversion at 4 MS/s does
-after one of up to 1.25 ns.
+The comparator auto-zeroes from clear's rise until the start latch fires. After a long
+conversion it settles with a time constant of about 4 ns at ss_cold, and needs about 30 ns there
+(scratch decks of the core and bias, doc/failures.rst, "Starts soon after clear's fall"). clear is
+therefore held for 8 clocks, or 6 after a code of 47 or more, and ready rises on the rising clk
+edge after clear's fall. No wait after ready remains: a start 1 ns after ready, after a 0.1 ns,
+a 1.5 ns and an over-range conversion, crosses within 2.83 ps of the line of isolated starts at
+every corner, and within 5.13 ps as the first conversion after power-down (bench rearm). At
+4 MS/s a 1.5 ns conversion at ss_cold leaves the next start 26 to 30 ns of auto-zero, a few ns
+before ready; the scratch decks put such a start up to 0.8 ns (6 ps at the input) late.
 
 The tt column of the convert bench (extracted core, same run):
 
@@ -181,11 +186,13 @@ metal4 spines at typed x between the logic and the array:
   middle band as one four-finger device with its gates in A B B A order on shared diffusion,
   the storage capacitors beside it as two halves a side in a cross-quad, and the bias mirror and
   logic on top. Its ramp2 input is level with ramp2's middle strip of the array.
-- The logic on the far side of the spines from the array and the comparator, in a column of five
-  groups (reset NOR and twin, order arbiter and output copies, start latch, stop latch, steering
+- The logic on the far side of the spines from the array and the comparator, in a column of seven
+  groups (reset NOR and twin, order arbiter and output copies, start latch, arming guard with the
+  late latch and the stop-side twins of its loads, guard delay chain, stop latch, steering
   drive), each with its NMOS in one p-tap ring and its PMOS in one n-well. The heights are typed
   so that no logic channel shares a height with the ramp and steering channels right of the
-  spines; the drawing stops with an error if one does.
+  spines; the drawing stops with an error if one does. In each latch's channel clear_b runs at
+  the top, next to clear, away from the pin's clock and the master.
 
 Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
 build/extracted/core.spice` on commit 904576b:
