@@ -17,23 +17,23 @@ Rsleep sleep_src sleep 100
 
 * START, STOP AND CROSSING
 * Conversion A: 1.5 ns, crossing 13 clocks after start. Conversion B: 0.1 ns, crossing 18
-* clocks after start. A start during the wake at 85 ns and a lone stop at 300 ns must give
-* no valid.
+* clocks after start, once the converter has re-armed after A. A start during the wake at
+* 85 ns and a lone stop at 384 ns must give no valid.
 Vstart start_src 0 PWL(0 0
 + 85n 0 85.1n {vdd} 87n {vdd} 87.1n 0
 + 120.5n 0 120.6n {vdd} 122.5n {vdd} 122.6n 0
-+ 199n 0 199.1n {vdd} 201n {vdd} 201.1n 0)
++ 231n 0 231.1n {vdd} 233n {vdd} 233.1n 0)
 Rstart start_src start 100
 Vstop stop_src 0 PWL(0 0
 + 85.5n 0 85.6n {vdd} 87.5n {vdd} 87.6n 0
 + 122n 0 122.1n {vdd} 124n {vdd} 124.1n 0
-+ 199.1n 0 199.2n {vdd} 201.1n {vdd} 201.2n 0
-+ 300n 0 300.1n {vdd} 302n {vdd} 302.1n 0)
++ 231.1n 0 231.2n {vdd} 233.1n {vdd} 233.2n 0
++ 384n 0 384.1n {vdd} 386n {vdd} 386.1n 0)
 Rstop stop_src stop 100
 Vcross cross_src 0 PWL(0 0
 + 95n 0 95.1n {vdd} 97n {vdd} 97.1n 0
 + 172.5n 0 172.6n {vdd} 174.5n {vdd} 174.6n 0
-+ 271n 0 271.1n {vdd} 273n {vdd} 273.1n 0)
++ 303n 0 303.1n {vdd} 305n {vdd} 305.1n 0)
 Rcross cross_src cross 100
 
 * CORE STAND-IN
@@ -69,7 +69,7 @@ Cready ready 0 5f
 .control
 save clk sleep sleep_held ready valid over clear started stopped crossed vpwr
 + code0 code1 code2 code3 code4 code5 code6 code7
-tran 10p 340n
+tran 10p 460n
 
 let half = v(vpwr)[0] / 2
 
@@ -115,9 +115,9 @@ let valid_later = valid_high[1,last]
 let valid_earlier = valid_high[0,before]
 let valid_rising = valid_later gt valid_earlier
 let valid_pulses = mean(valid_rising) * length(valid_rising)
-meas tran m_lone_reset when v(ready)=$&half fall=1 td=300n
-meas tran m_lone_rearm when v(ready)=$&half rise=1 td=300n
-let lone_stop_rearm_ns = (m_lone_rearm - 300n) * 1e9
+meas tran m_lone_reset when v(ready)=$&half fall=1 td=384n
+meas tran m_lone_rearm when v(ready)=$&half rise=1 td=384n
+let lone_stop_rearm_ns = (m_lone_rearm - 384n) * 1e9
 
 echo "code_a = $&code_a"
 echo "code_b = $&code_b"

@@ -8,8 +8,8 @@ Open misses
 -----------
 
 These limits and aims are still missed and stand in signoff/pending with their best figures. The
-whole-circuit figures come from ``signoff run signoff/figslope.toml`` on commit 904576b, with the
-drawn core extracted into the whole-circuit benches; the others from the run named.
+whole-circuit figures come from ``.ci/run`` on a clean clone of commit 433cfbb, with the drawn
+core extracted into the whole-circuit benches; the others from the run named.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ drawn core extracted into the whole-circuit benches; the others from the run nam
      - Best figure
      - Attempts recorded
    * - stretch_mismatch and intercept_mismatch (extracted)
-     - 10 of 30 samples without a crossing at 0.1 ns at ff_hot; intercept 68.3 to 213.8 ps at
+     - 12 of 30 samples without a crossing at 0.1 ns at ff_hot; intercept 89.2 to 204.6 ps at
        ss_cold (stretch met at tt and ss_cold, intercept at tt)
      - two for the spread (below, "Spread of the stretch factor over mismatch"); ramp1's pedestal
        at four widths (below, "Ramp1's pedestal and the comparator's delay")
@@ -33,12 +33,12 @@ drawn core extracted into the whole-circuit benches; the others from the run nam
      - three (below, "Jitter estimate"); the filter of attempt 3 reads 2.75 to 3.87 ps and was
        not kept
    * - I1's window within 20 ps of dT (project's row i1_window)
-     - +3.0 to +6.9 ps at tt, +48.8 to +81.2 ps at ss_cold, -24.0 to -42.4 ps at ff_hot (model
+     - +3.0 to +7.0 ps at tt, +32.0 to +56.8 ps at ss_cold, -20.1 to -36.5 ps at ff_hot (model
        bench, pedestals fitted apart)
      - seven (below, "I1's window on the drawn core")
    * - ramps meeting at most 5 ns after 129 dT, comparator's delay at most 8 ns at ss_cold
        (ramps_meeting, comparator_delay_drawn)
-     - 6.51 ns and 11.37 ns at ss_cold (``signoff run signoff/core.toml``)
+     - 7.41 ns and 11.37 ns at ss_cold (``signoff run signoff/core.toml``)
      - four widths of ramp1's switch; three comparator stage changes on the row-placed drawing
        (below, "Comparator on the drawn core")
    * - short_codes at ff_rc_high (crossings/figslope.toml, outside CI)
@@ -46,7 +46,7 @@ drawn core extracted into the whole-circuit benches; the others from the run nam
      - three (below, "Short intervals with R and C high at ff")
    * - core area 20,000 um2, wiring of s1a, s1b and out2 at most 15 fF, ramps' wiring 8 to 1
        within 0.5% (core_area, comparator_wiring, ramp_wiring_ratio)
-     - 30,960 um2; 19.37, 17.73 and 15.06 fF; 7.37 (below, "Ramp1's drift and the ballast")
+     - 32,623 um2; 19.37, 17.73 and 15.06 fF; 7.37 (below, "Ramp1's drift and the ballast")
      - one drawing; the ratio is set apart from 8 on purpose
 
 Current ratio of the source units
@@ -577,10 +577,12 @@ Starts soon after clear's fall
   (input-referred) of the sweep's latest start. clear is held for 8 clocks, or 6 after a code of
   47 or more so that a 1.5 ns frame at 4 MS/s re-arms in time at ss_cold, and ready rises on the
   rising edge after clear's fall.
-- Benches walk and rearm keep both cases as rows. ``signoff sim signoff/figslope.toml walk`` and
-  ``rearm`` at each corner on this design read stretch factors of 128.84, 127.34 and 129.02 and
-  deviations of 9.00, 11.69 and 8.22 ps with start and stop free-running, and 0.74, 2.83 and
-  1.08 ps from the isolated line for starts 1 ns after ready, at tt, ss_cold and ff_hot.
+- Benches walk and rearm keep both cases as rows. ``.ci/run`` on a clean clone of commit 433cfbb
+  reads stretch factors of 128.84, 127.34 and 129.02 and deviations of 9.00, 11.69 and 8.22 ps
+  with start and stop free-running, and 0.74, 2.83 and 1.08 ps from the isolated line for starts
+  1 ns after ready, at tt, ss_cold and ff_hot. The heavier latch outputs of the guard moved the
+  ramps' meeting later and the intercept at ss_cold from 144.8 to 149.4 ps (convert), still under
+  150 ps.
 
 Short intervals with R and C high at ff
 ---------------------------------------

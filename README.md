@@ -57,7 +57,7 @@ so the first conversion needs no calibration.
 
 ## Results
 
-The whole-circuit benches (convert, mismatch, wake, freerun, sleep) simulate the drawn core,
+The whole-circuit benches (convert, mismatch, wake, freerun, walk, rearm, sleep) simulate the drawn core,
 extracted with its wiring capacitance (below, "Core layout"), and the bias as its schematic.
 The model bench fits its parameters on the extracted core too. The block benches (sources,
 comparator, startup, jitter) simulate the schematics through bench/core_schematic.spice, because
@@ -66,31 +66,38 @@ cells.spice says which: its first line names the core as extracted by Magic wher
 labels every row of this configuration "on the schematic"; that label is wrong for the
 whole-circuit benches and stands in signoff/pending as a 'tool:' row.)
 
-Every figure below comes from the whole `signoff run signoff/figslope.toml` on commit 9ccc6a7
-in the project's folder (the same figures as the whole run on commit 904576b, whose design is
-the same), except the ramps rows, which come from `signoff run signoff/core.toml` on the same
-drawing.
+Every figure below comes from `.ci/run` on a clean clone of commit 433cfbb (the whole `signoff
+run` of signoff/figslope.toml and signoff/core.toml), and the mismatch statistics from that run's
+sample logs. In that run bench logic_cosim and the planted logic fault did not run as meant (the
+bench's conversion B started while clear was still held, and the fault's patch no longer applied);
+both were mended on the next commit, whose design is the same.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Code error against 129 dT / 4 ns | 9 LSB | 2.33 | 4.69 | 0.75 | convert |
-| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 128.92 | 128.30 | 128.85 | convert |
-| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 125.78 to 132.63 | 125.09 to 133.06 | 10 samples without a crossing at 0.1 ns (missed); 126.28 to 133.13 over the other 20 | mismatch |
-| Deviation from the best-fit line, input-referred | 15 ps | 7.39 ps | 9.57 ps | 11.46 ps | convert |
-| Intercept, input-referred | +-150 ps | 64.4 ps | 144.8 ps | 2.6 ps | convert |
-| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 10.4 to 125.4 ps | 68.3 to 213.8 ps (missed) | as above (missed); -41.7 to 71.3 ps over 20 | mismatch |
-| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.041 | 0.044 | 0.048 | wake |
-| First valid code after release | 300 ns | 271.5 ns | 283.6 ns | 263.5 ns | wake |
-| Code error with start and stop free-running at 250 MHz, both phases | 9 LSB | 2.69 | 4.31 | 0.69 | freerun |
+| Code error against 129 dT / 4 ns | 9 LSB | 2.33 | 5.33 | 1.13 | convert |
+| Stretch factor, best fit of crossing times | 123.84 to 134.16 | 129.41 | 129.01 | 129.27 | convert |
+| Stretch factor, mean +-3 sigma of 30 samples | 123.84 to 134.16 | 127.08 to 132.09 | 126.23 to 132.03 | 12 samples without a crossing at 0.1 ns (missed); 125.07 to 134.95 over the other 18 | mismatch |
+| Deviation from the best-fit line, input-referred | 15 ps | 7.24 ps | 7.59 ps | 10.58 ps | convert |
+| Intercept, input-referred | +-150 ps | 67.6 ps | 149.4 ps | 5.4 ps | convert |
+| Intercept, mean +-3 sigma of 30 samples | +-150 ps | 24.2 to 114.1 ps | 89.2 to 204.6 ps (missed) | as above (missed); -20.9 to 50.9 ps over 18 | mismatch |
+| Code shift of 1.5 ns at 60 ns after release | 1 LSB | 0.038 | 0.039 | 0.063 | wake |
+| First valid code after release | 300 ns | 275.5 ns | 283.6 ns | 267.5 ns | wake |
+| Code error with start and stop free-running at 250 MHz, both phases | 9 LSB | 1.69 | 4.69 | 0.31 | freerun |
 | Wrong valid codes, free-running; valid codes after the last early flag, phases a and b | 0; at least 2 | 0; 2, 2 | 0; 2, 2 | 0; 2, 2 | freerun |
-| Early flags before the codes settle, phases a and b | 1 | 1, 0 | 0, 0 | 1, 0 | freerun |
-| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.014 uA | 0.049 uA | 0.202 uA | sleep |
-| Analog supply current at 4 MS/s | 200 uA at tt | 195.2 uA | 158.8 uA | 245.1 uA (not judged) | convert |
-| Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.4 ns | startup |
-| Source current within 0.5% after release | 45 ns | 42.7 ns | 40.3 ns | 50.6 ns (missed) | startup |
+| Early flags before the codes settle, phases a and b | 1 | 1, 0 | 1, 0 | 1, 0 | freerun |
+| Stretch factor, start and stop free-running, phase to clk walking, 0.3 to 1.25 ns | 123.84 to 134.16 | 128.84 | 127.34 | 129.02 | walk |
+| Deviation from the best-fit line, same mode, input-referred | 15 ps | 9.00 ps | 11.69 ps | 8.22 ps | walk |
+| Code error, same mode | 9 LSB | 2.69 | 5.33 | 0.69 | walk |
+| Start 1 ns after ready, after a 0.1 ns, a 1.5 ns and an over-range conversion, against the line of isolated starts | 15 ps | 0.74 ps | 2.83 ps | 1.08 ps | rearm |
+| The same as the first conversion after power-down (printed) | | 1.82 ps | 0.53 ps | 5.13 ps | rearm |
+| Starts 1 ns after ready without a valid code | 0 | 0 | 0 | 0 | rearm |
+| Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.057 uA | 0.157 uA | 0.056 uA | sleep |
+| Analog supply current at 4 MS/s | 200 uA at tt | 197.8 uA | 161.0 uA | 248.0 uA (not judged) | convert |
+| Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.2 ns | startup |
+| Source current within 0.5% after release | 45 ns | 42.8 ns | 40.5 ns | 50.6 ns (missed) | startup |
 | Single-shot jitter, estimate from .noise | 5 ps (stretch) | 7.99 ps | 6.65 ps | 10.84 ps | jitter |
 | Comparator delay on a 1.3 mV/ns ramp (schematic) | 10 ns | 6.35 ns | 7.00 ns | 6.95 ns | comparator |
 | Comparator delay change over 0.02 to 0.4 V | 0.8 ns | 0.016 ns | 0.086 ns | 0.069 ns | comparator |
@@ -98,23 +105,24 @@ rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss
 | I1/I2 of the source units | 16 +-0.7% | 16.04 | 15.89 | 16.08 | sources |
 | Source units' saturation margin at the ramps' top | 50 mV | 304 mV | 82 mV | 615 mV | sources |
 | Steering cascode margins, I1 and I2 | 50 mV | 526, 504 mV | 673, 643 mV | 321, 309 mV | sources |
-| Gain from ramp2's closing rate on ramp1, extracted core alone | 123.84 to 134.16 | 130.01 | 127.90 | 130.56 | ramps (signoff/core.toml) |
-| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.56% | 0.67% | 0.28% | model |
-| Model's stretch factor, best fit | 123.84 to 134.16 | 129.92 | 128.43 | 130.05 | model |
-| Model's code-density DNL over 10^6 conversions | stretch | 0.14 LSB | 0.10 LSB | 0.20 LSB | model |
+| Gain from ramp2's closing rate on ramp1, extracted core alone | 123.84 to 134.16 | 129.81 | 127.76 | 130.80 | ramps (signoff/core.toml) |
+| Model's stretch over 0.1 and 1.5 ns against the transistors' | 1 % | 0.63% | 0.81% | 0.43% | model |
+| Model's stretch factor, best fit | 123.84 to 134.16 | 130.37 | 129.13 | 130.18 | model |
+| Model's code-density DNL over 10^6 conversions | stretch | 0.07 LSB | 0.09 LSB | 0.14 LSB | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | logic |
-| Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.207 ns | | | flow |
+| Worst setup and hold slack of the routed logic, 5% derate | 0 ns | 0.200 ns | | | flow |
 | Routing and antenna violations of the routed logic | 0 | 0 | | | flow |
-| Logic power, tt Liberty | stretch | 844 uW | | | flow |
+| Logic power, tt Liberty | stretch | 856 uW | | | flow |
 
 The binding rows of one conversion (stretch, deviation, intercept, code error) are met at every
-corner on the drawn core. Still missed, each with its attempts in doc/failures.rst:
+corner on the drawn core; the intercept at ss_cold, 149.4 ps, leaves 0.6 ps to its limit. Still
+missed, each with its attempts in doc/failures.rst:
 
-- The mismatch rows. At ff_hot, 10 of 30 samples give no crossing for the 0.1 ns conversion: the
-  bias block's own mismatch moves I1 (in sample 1 source_gate sits 95 mV above its level without
-  mismatch, so I1 is about half), and ramp1 then ends the 0.1 ns window at its designed pedestal,
-  under ramp2, so the comparator is never armed. At ss_cold the intercept's mean of 141.1 ps sits
-  close to the limit and its sigma of 24.2 ps follows I1.
+- The mismatch rows. At ff_hot, 12 of 30 samples give no crossing for the 0.1 ns conversion: the
+  bias block's own mismatch moves I1 (in sample 1 source_gate sat 95 mV above its level without
+  mismatch, so I1 was about half, in the run on commit 904576b), and ramp1 then ends the 0.1 ns
+  window at its designed pedestal, under ramp2, so the comparator is never armed. At ss_cold the
+  intercept's mean of 146.9 ps sits close to the limit and its sigma of 19.2 ps follows I1.
 - The source current's wake at ff_hot (50.6 ns against 45) and the jitter estimate (a stretch
   row).
 - The drawn core's own aims, each a project's row in signoff/pending: I1's window within 20 ps
@@ -124,26 +132,26 @@ corner on the drawn core. Still missed, each with its attempts in doc/failures.r
 
 The intercept at each corner, split into the ramps' meeting and the comparator's delay, beside
 the budget of the architecture (1.5 ns interval on the ramps bench of signoff/core.toml, from
-`signoff run signoff/core.toml` on commit 9ccc6a7; input-referred figures are the
-times over 129):
+the same run; input-referred figures are the times over 129):
 
 | Term | Budget | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Ramps meet after 129 dT | at most 5 ns (38.8 ps) | 0.23 ns (1.8 ps) | 6.51 ns (50.4 ps) (missed) | -5.79 ns (-44.8 ps) |
-| Comparator's delay from the meeting to crossed | at most 8 ns at ss_cold (62.0 ps) | 8.71 ns (67.5 ps) | 11.37 ns (88.1 ps) (missed) | 6.91 ns (53.6 ps) |
-| Sum, input-referred | | 69.3 ps | 138.6 ps | 8.7 ps |
-| Intercept of the convert bench (best fit over ten intervals) | +-150 ps | 64.4 ps | 144.8 ps | 2.6 ps |
+| Ramps meet after 129 dT | at most 5 ns (38.8 ps) | 1.08 ns (8.3 ps) | 7.41 ns (57.4 ps) (missed) | -5.05 ns (-39.1 ps) |
+| Comparator's delay from the meeting to crossed | at most 8 ns at ss_cold (62.0 ps) | 8.70 ns (67.4 ps) | 11.37 ns (88.1 ps) (missed) | 6.90 ns (53.5 ps) |
+| Sum, input-referred | | 75.8 ps | 145.5 ps | 14.4 ps |
+| Intercept of the convert bench (best fit over ten intervals) | +-150 ps | 67.6 ps | 149.4 ps | 5.4 ps |
 
 The meeting includes ramp1's designed pedestal: ramp1's reset switch is wider than a ramp2 unit,
 which moves ramp1 some 6 to 10 mV lower at the reset's release than a unit switch would and
 brings the meeting forward by about 4 to 5 ns; with a unit switch the meeting at ss_cold would
-come about 10 ns after 129 dT. With the steering's own charge, ramp1 starts 0.9, 0.1 and 4.5 mV
-under ramp2 at tt, ss_cold and ff_hot (model bench, pedestal1_v against pedestal2_v). The model
-bench's fit also gives I1's window less dT: +3.0 to +6.9 ps at tt, +48.8 to +81.2 ps at ss_cold
-and -24.0 to -42.4 ps at ff_hot over 0.1 to 1.5 ns (window1_s and settle1_s), against an aim of
-20 ps. The pedestal and I1's window, which moves with the
-corner, are in doc/failures.rst ("I1's window on the drawn core", "Ramp1's pedestal and the
-comparator's delay").
+come about 10 ns after 129 dT. With the steering's own charge, ramp1 starts 0.5 mV under, 3.3 mV
+over and 5.2 mV under ramp2 at tt, ss_cold and ff_hot (model bench, pedestal1_v against
+pedestal2_v). The model bench's fit also gives I1's window less dT: +3.0 to +7.0 ps at tt, +32.0
+to +56.8 ps at ss_cold and -20.1 to -36.5 ps at ff_hot over 0.1 to 1.5 ns (window1_s and
+settle1_s), against an aim of 20 ps. The pedestal and I1's window, which moves with the corner,
+are in doc/failures.rst ("I1's window on the drawn core", "Ramp1's pedestal and the comparator's
+delay"). The pedestal also keeps a 0.1 ns interval from arming the comparator at ff with high R
+and C ("Short intervals with R and C high at ff").
 
 The comparator auto-zeroes from clear's rise until the start latch fires. After a long
 conversion it settles with a time constant of about 4 ns at ss_cold, and needs about 30 ns there
@@ -159,11 +167,11 @@ The tt column of the convert bench (extracted core, same run):
 
 | dT (ps) | 100 | 120 | 150 | 200 | 300 | 500 | 700 | 1000 | 1250 | 1500 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| code | 5 | 5 | 7 | 8 | 12 | 17 | 24 | 34 | 42 | 50 |
+| code | 5 | 5 | 7 | 8 | 12 | 18 | 24 | 34 | 42 | 50 |
 | 129 dT / 4 ns | 3.22 | 3.87 | 4.84 | 6.45 | 9.67 | 16.12 | 22.57 | 32.25 | 40.31 | 48.37 |
-| crossing after start (ns) | 21.348 | 24.020 | 28.080 | 34.664 | 46.781 | 72.029 | 97.596 | 136.832 | 169.617 | 202.398 |
+| crossing after start (ns) | 21.857 | 24.410 | 28.367 | 35.070 | 47.504 | 72.771 | 98.351 | 137.762 | 170.619 | 203.436 |
 
-The codes sit up to 2.3 counts above 129 dT / 4 ns because the intercept (64.4 ps at the input:
+The codes sit up to 2.3 counts above 129 dT / 4 ns because the intercept (67.6 ps at the input:
 the comparator's delay less ramp1's pedestal, and the steering at the output) is counted too.
 
 ## Core layout
@@ -195,11 +203,12 @@ metal4 spines at typed x between the logic and the array:
   the top, next to clear, away from the pin's clock and the master.
 
 Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
-build/extracted/core.spice` on commit 904576b:
+build/extracted/core.spice` on commit 433cfbb (the ramps' wiring is the same as on commit
+904576b), and the area from its `.ci/run`:
 
 | Figure | Drawn | Aim |
 |---|---|---|
-| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 235.3 by 131.5 um, 30,960 um2 | 20,000 um2 (missed) |
+| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 247.9 by 131.5 um, 32,623 um2 | 20,000 um2 (missed) |
 | Wiring on s1a, s1b, out2, g3, o3 | 19.37, 17.73, 15.06, 8.42, 9.81 fF | 15 fF each (s1a, s1b, out2 missed) |
 | Wiring on ramp1 and ramp2, ratio | 29.57 and 217.92 fF, 7.37 | 8 within 0.5% (missed, below) |
 | Coupling to VSSA, ramp1 and ramp2, ratio | 23.30 and 197.62 fF, 8.48 | 8 |
@@ -214,7 +223,7 @@ held, by 4.5, 4.1 and 3.4% of ramp2's slope at tt, ss_cold and ff_hot (bench ram
 signoff/core.toml, figure r1_drift_pct), because the comparator's input pair and the 2.8 fF
 between the ramps carry ramp2's rise into it. The crossing comes where ramp2 closes on ramp1, so
 the metal4 ballast on ramp2 is set from the extraction for a closing gain near 129 (ramp_gain
-130.0, 127.9 and 130.6), which leaves ramp2's wiring at 7.37 times ramp1's. With the ballast at
+129.8, 127.8 and 130.8), which leaves ramp2's wiring at 7.37 times ramp1's. With the ballast at
 eight to one, convert read a stretch factor of 137.4 at tt (doc/failures.rst, "Ramp1's drift
 and the ballast").
 
@@ -270,13 +279,12 @@ Two commands do all the set-up on a fresh machine with the tools below installed
   post.log, one line an interval.
 - `make test` is what CI runs (`.ci/run` installs numpy, scipy and pytest first): the pytest
   suite of the measurement code, then `signoff run` on every configuration in signoff/, then the
-  pending list. On 8 cores the whole `signoff run signoff/figslope.toml` on commit 9ccc6a7 took
-  45 minutes (2,722 s), of which 2,222 s went to the rows and 499 s to the planted faults, against
-  an aim of 30 minutes for all of CI, which is not met (signoff/pending, ci_time). `.ci/run` on a
-  clean clone of commit cdd92cd with an empty HOME took 2,592 s (rows 2,049 s, faults 446 s):
-  pytest 90 passed, SIGNOFF PASS for core and SIGNOFF OPEN for figslope. The 90
-  mismatch samples and convert's longest corner, which runs about 18 minutes on its own, set
-  most of it.
+  pending list. `.ci/run` on a clean clone of commit 433cfbb with an empty HOME took 103
+  minutes (6,194 s) on 8 cores, of which the rows of signoff/figslope.toml took 5,380 s and its
+  planted faults 645 s, against an aim of 30 minutes for all of CI, which is not met
+  (signoff/pending, ci_time). The 90 mismatch samples, the walk bench (2.6 us of free-running
+  conversions at each corner, about 30 minutes a corner) and convert's longest corner set most
+  of it.
 
 `make flow-bench` takes the logic through OpenROAD-flow-scripts and times it (bench flow).
 `make corners` and `make mc` repeat the convert and wake benches at every corner and the mismatch
@@ -287,7 +295,7 @@ then prints the model's code-density DNL and INL from the parameter files of tho
 the last whole `signoff run signoff/figslope.toml` (its values.csv and run folders under
 build/signoff/figslope) and the models fitted in it. It needs matplotlib, which CI does not
 install, as CI does not write the datasheet. The committed datasheet was written from the run
-folder of `signoff run signoff/figslope.toml` on commit 9ccc6a7. A row that has no figure in
+folder of `.ci/run` on a clean clone of commit 433cfbb. A row that has no figure in
 the run is written as "no value" only while it stands in signoff/pending.
 
 Runs outside CI: doc/crossings.rst records each block's bench at the corners' crossings (ss at
