@@ -493,6 +493,13 @@ benches use the schematics, bench/core_schematic.spice):
   pedestal, under ramp2, so the comparator is never armed. Three attempts are in
   doc/failures.rst ("Short intervals with R and C high at ff"); the miss stands in
   signoff/pending (crossing-ff-rc-high).
+- Phases of free-running start and stop through clear's fall, at the locked corners (bench
+  phase_sweep of crossings/figslope.toml, the core and bias with clear from a buf_2 as the logic
+  drives it, the pins stepped by 5 ps a cycle at 0.3, 0.7, 1.25 and 1.5 ns, rows
+  phase_sweep_wrong and phase_sweep_locked): ``signoff sim crossings/figslope.toml
+  phase_sweep``. It has not been run on the present design; scratch copies of its deck at
+  ss_cold and 1.25 ns are in doc/failures.rst ("Free-running pins at a fixed phase"), and the
+  miss expected at 1.5 ns stands in signoff/pending (crossing-phase-sweep).
 
 Not run
 -------

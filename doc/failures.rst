@@ -22,6 +22,10 @@ core extracted into the whole-circuit benches; the others from the run named.
        ss_cold (stretch met at tt and ss_cold, intercept at tt)
      - two for the spread (below, "Spread of the stretch factor over mismatch"); ramp1's pedestal
        at four widths (below, "Ramp1's pedestal and the comparator's delay")
+   * - phase_sweep at 1.5 ns (crossings/figslope.toml, not run on this design)
+     - from the scratch decks at 1.25 ns, ss_cold: about 0.06 ns of phases expected to lose every
+       conversion at 1.5 ns
+     - five (below, "Free-running pins at a fixed phase")
    * - bias_wake at ff_hot
      - 50.6 ns against 45 ns
      - three (below, "Wake of the source gate")
@@ -583,6 +587,60 @@ Starts soon after clear's fall
   1 ns after ready, at tt, ss_cold and ff_hot. The heavier latch outputs of the guard moved the
   ramps' meeting later and the intercept at ss_cold from 144.8 to 149.4 ps (convert), still under
   150 ps.
+
+Free-running pins at a fixed phase
+----------------------------------
+
+- Failed: whole circuit at ss_cold, start and stop at exactly clk's period 1.25 ns apart. With
+  the start edge 2.195 to 2.202 ns after clear's fall every conversion read 1 to 5 codes short
+  with valid (-26 to -164 ps), and 2.213 to 2.226 ns after it no code came at all: each
+  conversion aborted, clear's fall moved by half a clock to 0.1 ns before a start edge, the arming
+  guard dropped that one, and clear moved back.
+- Cause, from scratch decks of the core and bias with clear from a buf_2 as the logic drives it
+  (high 12 ns, low 8 ns, the pins' phase moving 5 ps a cycle, extracted core, ss_cold): clear's
+  edge at the core takes 0.4 ns from 90 to 10%, and the pin reaches the latch's clock 0.32 ns
+  after its edge. A stop edge 0.55 ns before clear's fall half discharged the stop latch's master
+  before clear let go; the master then sat at 0.2 to 0.9 V on its weak keepers and half opened
+  the slave, so the next stop edge fired up to 0.66 ns early. A stop edge from 0.53 ns before the
+  fall on was not reset at all and fired as clear released. With a guard that ended 0.1 to
+  0.3 ns after the fall, the phases that abort spanned more than the 2 ns that the logic moves
+  clear's fall.
+- Attempts, each with the scratch decks at 1.25 ns, the stop edge stepped through 0.8 ns before
+  clear's fall and the start edge through 0.8 ns after it:
+
+  1. Each latch's own chain of three inverters (master released two gates after clear, slave a
+     gate later) and a regenerative pull-down on the master through the clock device: stop edges
+     up to 0.07 ns before the fall were reset, but in a band of 15 ps the stop latch was still
+     left half set (-7 to -103 ps), the guard, four gates later, ran to 0.57 ns after the fall,
+     and the longer latch rows lengthened I1's window by 5 ps on isolated conversions.
+  2. The regenerative pull-down alone, clear on the master as before: stop edges up to 0.54 ns
+     before the fall still fired at release, and the half-set band stayed (-25 and -663 ps).
+  3. One release chain for both latches (clear_m to the masters, clear_b to the slaves a gate
+     later, the late latch two gates after that): stop edges reset up to 0.21 ns before the
+     fall, a 25 ps band half set (-7 to -106 ps), and start edges up to 0.42 ns after the fall
+     caught late (up to 19 ps) while the guard ended at 0.27 ns.
+  4. Attempt 3 with the master seen through two inverters and a stronger upward keeper: stop
+     edges up to 0.6 ns before the fall fired at release, and the guard flagged nothing.
+  5. Attempt 3 with clear_b's driver four times wider and the slave's keeper four times
+     stronger: one phase in the sweep still half set (-26 ps), and the guard ended at 0.17 ns
+     with start edges caught up to 19 ps late after it.
+- Fix kept: attempt 5 with the slave's keeper at L = 0.25 um and two more inverters of
+  W = 1.68 um before the late latch's release. In the same decks at ss_cold, 1.25 ns: every stop
+  edge up to 0.20 ns before clear's fall resets the stop latch and the conversion's window is
+  within 1 ps of the reference, the three phases 5 ps apart beyond that give -4 to -8 ps, and
+  the latch then fires at release (an abort); start edges up to 0.36 ns after the fall are
+  flagged and none after is more than 6 ps off. The aborted phases thus span 0.56 ns beyond the
+  interval, which leaves 0.19 ns to spare at 1.25 ns and is 0.06 ns too wide at 1.5 ns (signoff
+  pending, crossing-phase-sweep). The whole circuit at ss_cold (signoff sim, benches phase_a to
+  phase_d) gives its codes within 2.5 to 6.4 ps of an isolated conversion with at most one early
+  flag at the starts 2.715, 2.735, 2.745, 2.68, 2.975, 2.995, 3.07 and 0.95 ns after clk's source
+  edge; phase_a ran before the slave's keeper and the guard's two inverters were changed, phase_b
+  and phase_c before the two inverters were widened.
+- The stopped_b inverter and its twin went from W = 2 to 2.1 um: with the release chain, I1's
+  window on isolated conversions at ss_cold was 0.9 ps longer than before, which the intercept at
+  ss_cold (149.4 ps) could not take; at 2.1 um the window is 9 ps shorter than before the change
+  (scratch deck, five isolated 1.25 ns conversions, on1_b low less the interval: 235.8 ps before,
+  226.7 ps after).
 
 Short intervals with R and C high at ff
 ---------------------------------------

@@ -373,9 +373,74 @@ def short_figures(waves):
     return {"missing_codes": missing}, report
 
 
+def phase_figures(waves, reference_end=340e-9):
+    """Free-running start and stop at two fixed phases against an isolated conversion.
+
+    The first release of the reset gives one isolated conversion, which ends before
+    reference_end; each later release starts a phase. Every valid code of a phase is traced
+    back to the start edge that its start latch caught, as in walk, and its crossing is held
+    against the isolated one, input-referred. A phase's codes after its last early flag are
+    counted, and so are its early flags.
+    """
+    for name in ("time", "start", "stop", "rst_n", "started", "crossed", "valid", "early"):
+        if name not in waves:
+            raise MeasureError(f"raw file has no vector '{name}'")
+    time = waves["time"]
+    threshold = 0.5 * np.max(waves["start"])
+    releases = crossings(time, waves["rst_n"], threshold)
+    if releases.size != 3:
+        raise MeasureError(f"phase needs three releases of the reset, found {releases.size}")
+    ends = np.append(releases[1:], time[-1])
+    moments, codes = read_codes(waves, threshold)
+    starts = crossings(time, waves["start"], threshold)
+    stops = crossings(time, waves["stop"], threshold)
+    caught = crossings(time, waves["started"], threshold)
+    rises = crossings(time, waves["crossed"], threshold)
+    earlies = crossings(time, waves["early"], threshold)
+
+    def conversion(moment):
+        strobe = moment - CLOCK / 2
+        latch = caught[caught < strobe]
+        if latch.size == 0:
+            raise MeasureError(f"no start latch output before the code at {moment * 1e9:.1f} ns")
+        edge = starts[starts < latch[-1]]
+        if edge.size == 0 or latch[-1] - edge[-1] > CLOCK:
+            raise MeasureError(f"no start edge within a clock before the latch output at {latch[-1] * 1e9:.1f} ns")
+        cross = rises[(rises > latch[-1]) & (rises < strobe)]
+        if cross.size == 0:
+            raise MeasureError(f"no crossing before the code at {moment * 1e9:.1f} ns")
+        return edge[-1], first_after(stops, edge[-1], "stop") - edge[-1], cross[0] - edge[-1]
+
+    reference = moments[(moments > releases[0]) & (moments < reference_end)]
+    if reference.size != 1:
+        raise MeasureError(f"{reference.size} isolated codes, one needed")
+    _, reference_dt, reference_out = conversion(reference[0])
+    report = [f"isolated dt={reference_dt * 1e12:7.1f}ps crossing={reference_out * 1e9:8.3f}ns"]
+
+    figures = {"error_ps": 0.0, "codes": np.inf, "earlies": 0}
+    for label, release, end in zip("ab", releases[1:], ends[1:]):
+        flags = earlies[(earlies > release) & (earlies < end)]
+        after = flags[-1] if flags.size else release
+        taken = (moments > release) & (moments < end)
+        for moment, code in zip(moments[taken], codes[taken]):
+            edge, dt, out = conversion(moment)
+            if abs(dt - reference_dt) > 5e-12:
+                raise MeasureError(f"interval {dt * 1e12:.1f} ps at {edge * 1e9:.1f} ns, not the isolated one's")
+            error = ((out - reference_out) / STRETCH - (dt - reference_dt)) * 1e12
+            figures["error_ps"] = max(figures["error_ps"], abs(error))
+            report.append(f"phase {label}: start={edge * 1e9:8.3f}ns code={code:3d} "
+                          f"crossing={out * 1e9:8.3f}ns off the isolated {error:+.2f}ps")
+        kept = int(np.sum(taken & (moments > after)))
+        report.append(f"phase {label}: {kept} codes after the last early flag, early at "
+                      f"{' '.join(f'{flag * 1e9:.1f}' for flag in flags) or 'none'} ns")
+        figures["codes"] = min(figures["codes"], kept)
+        figures["earlies"] = max(figures["earlies"], flags.size)
+    return figures, report
+
+
 BENCHES = {"convert": convert_figures, "mismatch": mismatch_figures, "wake": wake_figures,
            "freerun": freerun_figures, "walk": walk_figures, "rearm": rearm_figures,
-           "short": short_figures}
+           "short": short_figures, "phase": phase_figures}
 
 
 def main(argv):

@@ -661,13 +661,13 @@ set logic {
     order {Xsources/Xstart_first_b/* Xsources/Xstop_first_b/* Xsources/Xstop_first/* Xsources/Xstarted_out* Xsources/Xstopped_out*}
           {VSSA Xsources/Xstart_first_b/mid Xsources/Xstop_first_b/mid Xsources/Xstop_first/mid Xsources/start_first_b Xsources/stop_first_b Xsources/too_close_b stop_first Xsources/started_out_b started Xsources/stopped_out_b stopped Xsources/start_q Xsources/stop_q VDDA}
     start {Xsources/Xstart_latch/* Xsources/Xstarted_b/* Xsources/Xawake/*}
-          {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/Xstart_latch/lower Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start sleep_held Xsources/awake Xsources/Xstart_latch/s3 Xsources/Xstart_latch/q1 Xsources/Xstart_latch/q2 VDDA clear Xsources/Xstart_latch/clear_b}
+          {VSSA Xsources/Xstart_latch/Xclk_b/mid Xsources/Xstart_latch/s2 Xsources/Xstart_latch/s1 Xsources/Xstart_latch/lower Xsources/started_b Xsources/start_q Xsources/Xstart_latch/slave_b Xsources/Xstart_latch/master_b Xsources/Xstart_latch/master Xsources/Xstart_latch/ck Xsources/Xstart_latch/ck_b start sleep_held Xsources/awake Xsources/Xstart_latch/s3 Xsources/Xstart_latch/q1 Xsources/Xstart_latch/q2 VDDA Xsources/clear_m Xsources/clear_b}
     guard {Xsources/Xstart_late/* Xsources/Xstart_delay*/* Xsources/Xclose/* Xsources/Xlate_first/* Xsources/Xstop_late/* Xsources/Xstop_delay1/*}
-          {VSSA Xsources/Xstop_late/mid Xsources/stop_late_b Xsources/stop_delay1 Xsources/Xstart_late/Xclk_b/mid Xsources/Xstart_late/ck_b Xsources/Xstart_late/ck Xsources/Xstart_late/clear_b Xsources/Xstart_late/master Xsources/Xstart_late/lower Xsources/Xstart_late/master_b Xsources/Xstart_late/s1 Xsources/Xstart_late/s2 Xsources/Xstart_late/s3 Xsources/Xstart_late/slave_b Xsources/Xclose/mid Xsources/Xlate_first/mid Xsources/late_first_b Xsources/too_close_b Xsources/late_q Xsources/start_delay Xsources/start_delay1 Xsources/clear_g Xsources/start_q Xsources/stop_q start stop Xsources/awake VDDA}
-    chain {Xsources/Xguard*/*}
-          {VSSA clear Xsources/guard1 Xsources/guard2 Xsources/guard3 Xsources/clear_g VDDA}
+          {VSSA Xsources/Xstop_late/mid Xsources/stop_late_b Xsources/stop_delay1 Xsources/Xstart_late/Xclk_b/mid Xsources/Xstart_late/ck_b Xsources/Xstart_late/ck Xsources/clear_gm Xsources/clear_gb Xsources/Xstart_late/master Xsources/Xstart_late/lower Xsources/Xstart_late/master_b Xsources/Xstart_late/s1 Xsources/Xstart_late/s2 Xsources/Xstart_late/s3 Xsources/Xstart_late/slave_b Xsources/Xclose/mid Xsources/Xlate_first/mid Xsources/late_first_b Xsources/too_close_b Xsources/late_q Xsources/start_delay Xsources/start_delay1 Xsources/start_q Xsources/stop_q start stop Xsources/awake VDDA}
+    chain {Xsources/Xrelease*/*}
+          {VSSA clear Xsources/clear_n Xsources/clear_m Xsources/clear_b Xsources/clear_d1 Xsources/clear_d2 Xsources/clear_gm Xsources/clear_gb VDDA}
     stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
-          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/Xstop_latch/lower Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop Xsources/awake Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA clear Xsources/Xstop_latch/clear_b}
+          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/Xstop_latch/lower Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop Xsources/awake Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA Xsources/clear_m Xsources/clear_b}
     drive {Xsources/Xon1_b/* Xsources/Xon1_twin/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/XMRP Xsources/XMDP Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
           {VSSA Xsources/Xon1_b/mid Xsources/Xon1_twin/mid Xsources/on1_twin Xsources/stop_q Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
@@ -691,7 +691,7 @@ set bands [list $ramp_y [expr {$ramp_y + 7 * $track_pitch}] $gate_y [expr {$gate
 # Each group's lower edge, typed: the reset group at the array's foot, the latches stacked over it,
 # and the drive with its channel above the source units' tracks. A group's channel must not share
 # a height with the bands of the channels right of the spines; the drawing stops if one does.
-set group_y {reset 0 order 2400 start 4950 guard 8900 chain 13650 stop 18500 drive 22600}
+set group_y {reset -250 order 2150 start 4700 guard 8620 chain 12940 stop 18500 drive 22600}
 set logic_right 0
 foreach {name patterns nets} $logic {
     set nmos [members $patterns n]
@@ -710,7 +710,7 @@ foreach {name patterns nets} $logic {
 
 # RAMPS, STEERING AND SOURCE UNITS
 set spine_nets {VSSA VDDA Xsources/s1 Xsources/s2 Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/gate_ramp2
-    Xsources/gate_dump2 Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held Xsources/too_close_b start stop Xsources/clear_g}
+    Xsources/gate_dump2 Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held Xsources/too_close_b start stop Xsources/clear_m Xsources/clear_b Xsources/clear_gm Xsources/clear_gb}
 set spine_pitch 200
 set ax [expr {$logic_right + 1700 + [llength $spine_nets] * $spine_pitch}]
 lassign [draw_array $ax $ay] array_box ramp2_x ramp1_x reset_x reset_y

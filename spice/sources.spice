@@ -22,21 +22,22 @@ XMPA y a upper VDDA sky130_fd_pr__pfet_01v8 W={wp} L=0.18 ad={0.29*wp} as={0.29*
 
 * EDGE LATCH
 * Master-slave flip-flop with D tied high. The master is pulled up whenever the pin is low,
-* through clear too, so a latch released by clear is ready at once. While clear is high a pin
-* edge pulls the master down, so a pin that is already high when clear falls sets nothing until
-* its next rising edge.
-.subckt sources_latch clk clear awake q VDDA VSSA
+* through clear too, so a latch released by clear is ready at once. While clear_m is high a pin
+* edge pulls the master down, and once it has begun to fall it falls the whole way, so a pin that
+* is already high when clear falls sets nothing until its next rising edge. clear_b releases the
+* slave a gate after clear_m releases the master, so the slave never sees a master on its way down.
+.subckt sources_latch clk clear_m clear_b awake q VDDA VSSA
 * The pin is gated by awake, so edges on start and stop draw nothing from VDDA in sleep.
 * The gated clock sits low in sleep, and the edge it makes at release with the pin high
 * comes while clear is still held.
 Xclk_b clk awake ck_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68 $ pin device next to the output
 Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36 $ drives three gates
-Xclear_b clear clear_b VDDA VSSA sources_inv wn=1.68 wp=3.36 $ a sharp release of the slave; its track keeps off ck and the master
 
 * master
 XMPM master ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ recharges the master soon after the pin falls
-XMNM1 master clear lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clear next to the master: once released, the master shares no charge with lower, so the latch's delay does not depend on how long ago clear fell
+XMNM1 master clear_m lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ clear_m next to the master: once released, the master shares no charge with lower, so the latch's delay does not depend on how long ago clear fell
 XMNM2 lower ck VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNR master master_b lower VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ regenerative: a master that began to fall with the pin high falls the whole way, though clear_m has dropped
 Xmaster_b master master_b VDDA VSSA sources_inv
 XMNKM master master_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XMPKM master master_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
@@ -52,19 +53,19 @@ Xq1 slave_b q1 VDDA VSSA sources_inv wn=1 wp=2.5 $ light load on slave_b, which 
 Xq2 q1 q2 VDDA VSSA sources_inv wn=3 wp=7.5 $ taper of three
 Xq q2 q VDDA VSSA sources_inv wn=9 wp=22 $ q's edge within about 0.1 ns at tt into some 150 fF of gates and wiring
 XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
-XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ restores a slave that a master on its way down half opened, while the pin is low; a twelfth of the slave's stack
 .ends sources_latch
 
 * LATE LATCH
 * The edge latch's input and slave for the arming guard, with one light output stage, so it
 * fires ahead of the edge latch on an edge that both catch. enable gates the pin as awake does.
-.subckt sources_flag clk clear enable q VDDA VSSA
+.subckt sources_flag clk clear_m clear_b enable q VDDA VSSA
 Xclk_b clk enable ck_b VDDA VSSA sources_nand2 wn=1.68 wp=1.68
 Xclk ck_b ck VDDA VSSA sources_inv wn=1.68 wp=3.36
-Xclear_b clear clear_b VDDA VSSA sources_inv wn=1.68 wp=3.36
 XMPM master ck VDDA VDDA sky130_fd_pr__pfet_01v8 W=1.68 L=0.18 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMNM1 master clear lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNM1 master clear_m lower VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMNM2 lower ck VSSA VSSA sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMNR master master_b lower VSSA sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xmaster_b master master_b VDDA VSSA sources_inv
 XMNKM master master_b VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
 XMPKM master master_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
@@ -76,7 +77,7 @@ XMPS2 slave_b ck_b s3 VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24
 XMPS3 slave_b clear_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xq slave_b q VDDA VSSA sources_inv wn=1 wp=2.5
 XMNKS slave_b q VSSA VSSA sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
-XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak keeper
+XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ restores a slave that a master on its way down half opened, while the pin is low; a twelfth of the slave's stack
 .ends sources_flag
 
 .subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped stop_first ramp_reset VDDA VSSA
@@ -84,11 +85,11 @@ XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=
 * EDGE LATCHES
 * Identical cells with identical loads, so the start-to-stop skew is a constant.
 Xawake sleep_held awake VDDA VSSA sources_inv
-Xstart_latch start clear awake start_q VDDA VSSA sources_latch
-Xstop_latch stop clear awake stop_q VDDA VSSA sources_latch
+Xstart_latch start clear_m clear_b awake start_q VDDA VSSA sources_latch
+Xstop_latch stop clear_m clear_b awake stop_q VDDA VSSA sources_latch
 
-Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2 wp=4 $ its delay lengthens the on pulse, so a 0.1 ns interval still swings the steering gate at ss_cold
-Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2 wp=4 $ load twin of stopped_b
+Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2.1 wp=4.2 $ its delay lengthens the on pulse, so a 0.1 ns interval still swings the steering gate at ss_cold; at 2 um the intercept at ss_cold passed 150 ps
+Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2.1 wp=4.2 $ load twin of stopped_b
 
 * ORDER ARBITER
 * Cross-coupled NANDs on start_q and stop_q: the first edge to arrive wins. Each latch output
@@ -98,19 +99,27 @@ Xstart_first_b start_q stop_first_b start_first_b VDDA VSSA sources_nand2 wn=0.4
 Xstop_first_b stop_q start_first_b stop_first_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
 Xstop_first stop_first_b too_close_b stop_first VDDA VSSA sources_nand2
 
+* RELEASE
+* clear's edge from the logic is slow, so it drives one gate, and the latches are released by
+* this chain: the edge latches' masters by clear_m and their slaves by clear_b a gate later, then
+* the late latch's master and slave four gates after those.
+Xrelease1 clear clear_n VDDA VSSA sources_inv wn=1.68 wp=3.36
+Xrelease2 clear_n clear_m VDDA VSSA sources_inv wn=3.36 wp=6.72 $ two master gates and a spine
+Xrelease3 clear_m clear_b VDDA VSSA sources_inv wn=6.72 wp=13.44 $ two slaves and a spine; clear_b must be at VDDA soon after its edge, or an edge just after the release is caught a few ps late
+Xrelease4 clear_b clear_d1 VDDA VSSA sources_inv wn=1.68 wp=3.36 $ two gates that put the late latch's release past clear_b's last few mV
+Xrelease5 clear_d1 clear_d2 VDDA VSSA sources_inv wn=1.68 wp=3.36
+Xrelease6 clear_d2 clear_gm VDDA VSSA sources_inv wn=1.68 wp=3.36 $ the late latch's master and a spine
+Xrelease7 clear_gm clear_gb VDDA VSSA sources_inv wn=1.68 wp=3.36 $ its slave and a spine
+
 * ARMING GUARD
-* A pin edge that comes while clear is falling meets a half-discharged master or a half-released
-* slave and is caught late, by up to about 1 ns at ss_cold. A late copy of the start latch is
-* released by clear_g, four gates after clear. When the start latch fires first, its edge came
-* before the late latch's release, and the guard's arbiter pulls too_close_b low. The logic takes
-* it as a stop ahead of start: that conversion gives no code, and clear's next fall moves by half
-* a clock. The guard must end less than 0.5 ns after clear's fall, or a 1.5 ns interval of
-* free-running start and stop could find both release phases guarded.
-Xguard1 clear guard1 VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xguard2 guard1 guard2 VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xguard3 guard2 guard3 VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xguard4 guard3 clear_g VDDA VSSA sources_inv wn=0.84 wp=1.68
-Xstart_late start clear_g awake late_q VDDA VSSA sources_flag
+* A pin edge that comes just after the slaves' release is caught late, by up to about 1 ns at
+* ss_cold. A late copy of the start latch is released four gates after the edge latches. When
+* the start latch fires first, its edge came before the late latch's release, and the guard's
+* arbiter pulls too_close_b low. The logic takes it as a stop ahead of start: that conversion
+* gives no code, and clear's next fall moves by half a clock. From the latest stop edge that a
+* latch still resets to the end of the guard must be less than 0.5 ns, or a 1.5 ns interval of
+* free-running start and stop could find both release phases aborted.
+Xstart_late start clear_gm clear_gb awake late_q VDDA VSSA sources_flag
 Xstart_delay1 start_q start_delay1 VDDA VSSA sources_inv
 Xstart_delay start_delay1 start_delay VDDA VSSA sources_inv $ behind the late latch on an edge that both latches catch
 Xclose start_delay late_first_b too_close_b VDDA VSSA sources_nand2 wn=0.42 wp=0.42
