@@ -70,7 +70,11 @@ Every figure below comes from `.ci/run` on a clean clone of commit 433cfbb (the 
 run` of signoff/figslope.toml and signoff/core.toml), and the mismatch statistics from that run's
 sample logs. In that run bench logic_cosim and the planted logic fault did not run as meant (the
 bench's conversion B started while clear was still held, and the fault's patch no longer applied);
-both were mended on the next commit, whose design is the same.
+both were mended on the next commit, whose design is the same. The edge latches' release chain
+came after that run (doc/failures.rst, "Free-running pins at a fixed phase"): on scratch decks at
+ss_cold it shortens I1's window on isolated conversions by 9 ps, so the intercepts and the rows
+that follow I1's window differ by a few ps on the present design. The fixed-phase rows come from
+`signoff sim` at ss_cold during that change; doc/failures.rst names the design each ran on.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
@@ -94,6 +98,8 @@ rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss
 | Start 1 ns after ready, after a 0.1 ns, a 1.5 ns and an over-range conversion, against the line of isolated starts | 15 ps | 0.74 ps | 2.83 ps | 1.08 ps | rearm |
 | The same as the first conversion after power-down (printed) | | 1.82 ps | 0.53 ps | 5.13 ps | rearm |
 | Starts 1 ns after ready without a valid code | 0 | 0 | 0 | 0 | rearm |
+| Start and stop free-running at clk's period, 1.25 ns, two fixed phases a bench: codes against an isolated conversion, input-referred | 15 ps | | 2.5, 3.0, 6.4, 5.0 ps | | phase_a to phase_d |
+| Valid codes after the last early flag; early flags, worse phase of each bench | at least 2; 1 | | 3, 3, 3, 3; 0, 0, 1, 1 | | phase_a to phase_d |
 | Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.057 uA | 0.157 uA | 0.056 uA | sleep |
 | Analog supply current at 4 MS/s | 200 uA at tt | 197.8 uA | 161.0 uA | 248.0 uA (not judged) | convert |
 | Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.2 ns | startup |
