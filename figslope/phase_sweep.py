@@ -27,8 +27,8 @@ HALF = 2e-9                  # half a clock: the logic's move of clear's fall af
 PERIOD = 4e-9
 # Bands as the pin edge that meets clear's fall, against the source edge of clear: the stop
 # edge that comes while clear is high and the start edge that follows the release. The core's
-# clear falls 0.15 to 0.4 ns after its source edge over the corners, so 0.7 ns at 5 ps covers
-# at least 0.5 ns about the core's fall at each corner.
+# clear fell 0.38 ns after its source edge at ss_cold in the scratch decks; 0.7 ns at 5 ps is
+# meant to cover 0.5 ns about the core's fall at each corner, which no run has checked yet.
 BANDS = {"stop": (-0.35e-9, 0.35e-9), "start": (0.0, 0.7e-9)}
 WORKERS = 4                  # ngspice runs at a time, one thread each
 LIMIT_PS = 15
