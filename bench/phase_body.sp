@@ -1,5 +1,5 @@
-* Body of the phase decks: each deck sets phase_a and phase_b, start's delay after clk's source
-* edge at each of its two phases, and includes this file.
+* Body of the phase decks: each deck sets the interval, and phase_a and phase_b, start's delay
+* after clk's source edge at each of its two phases, and includes this file.
 .include spice/core.spice
 .include spice/figslope_analog.spice
 .include spice/figslope_logic.spice
@@ -22,11 +22,11 @@ Vsleep sleep_src 0 0
 Rsleep sleep_src sleep 50
 
 * START AND STOP
-* One isolated 1.25 ns conversion at 100 ns, long after ready, gives the reference. Then start
-* and stop run free at clk's period, 1.9 ns high with 50 ps edges through 50 ohm, stop 1.25 ns
-* after start: at phase a from 352 ns and at phase b from 1272 ns. Each change comes while the
-* reset holds clear.
-.param e=50p w=1.9n period=4n interval=1.25n
+* One isolated conversion at 100 ns, long after ready, gives the reference. Then start and stop
+* run free at clk's period, 1.9 ns high with 50 ps edges through 50 ohm, stop one interval after
+* start: at phase a from 352 ns and at phase b from 1272 ns. Each change comes while the reset
+* holds clear.
+.param e=50p w=1.9n period=4n
 Vstart_i start_i 0 PULSE(0 {vdd} 100n {e} {e} {w} 1u)
 Vstop_i stop_i 0 PULSE(0 {vdd} {100n + interval} {e} {e} {w} 1u)
 Vstart_a start_a 0 PULSE(0 {vdd} {352n + phase_a} {e} {e} {w} {period})

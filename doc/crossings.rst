@@ -497,9 +497,11 @@ benches use the schematics, bench/core_schematic.spice):
   phase_sweep of crossings/figslope.toml, the core and bias with clear from a buf_2 as the logic
   drives it, the pins stepped by 5 ps a cycle at 0.3, 0.7, 1.25 and 1.5 ns, rows
   phase_sweep_wrong and phase_sweep_locked): ``signoff sim crossings/figslope.toml
-  phase_sweep``. It has not been run on the present design; scratch copies of its deck at
-  ss_cold and 1.25 ns are in doc/failures.rst ("Free-running pins at a fixed phase"), and the
-  miss expected at 1.5 ns stands in signoff/pending (crossing-phase-sweep).
+  phase_sweep --corner C`` on the present design at tt, ss_cold and ff_hot. No phase is wrong
+  and none locked; the worst windows are 13.1, 14.7 and 6.9 ps against 15 ps, and at 1.5 ns the
+  aborted phases span 1.76, 1.87 and 1.70 ns against the 2 ns by which the logic moves clear's
+  fall. The earlier design's run and the change are in doc/failures.rst ("Free-running pins at
+  a fixed phase").
 
 Not run
 -------

@@ -22,10 +22,6 @@ core extracted into the whole-circuit benches; the others from the run named.
        ss_cold (stretch met at tt and ss_cold, intercept at tt)
      - two for the spread (below, "Spread of the stretch factor over mismatch"); ramp1's pedestal
        at four widths (below, "Ramp1's pedestal and the comparator's delay")
-   * - phase_sweep at 1.5 ns (crossings/figslope.toml, not run on this design)
-     - from the scratch decks at 1.25 ns, ss_cold: about 0.06 ns of phases expected to lose every
-       conversion at 1.5 ns
-     - five (below, "Free-running pins at a fixed phase")
    * - bias_wake at ff_hot
      - 50.6 ns against 45 ns
      - three (below, "Wake of the source gate")
@@ -624,18 +620,33 @@ Free-running pins at a fixed phase
   5. Attempt 3 with clear_b's driver four times wider and the slave's keeper four times
      stronger: one phase in the sweep still half set (-26 ps), and the guard ended at 0.17 ns
      with start edges caught up to 19 ps late after it.
-- Fix kept: attempt 5 with the slave's keeper at L = 0.25 um and two more inverters of
-  W = 1.68 um before the late latch's release. In the same decks at ss_cold, 1.25 ns: every stop
-  edge up to 0.20 ns before clear's fall resets the stop latch and the conversion's window is
-  within 1 ps of the reference, the three phases 5 ps apart beyond that give -4 to -8 ps, and
-  the latch then fires at release (an abort); start edges up to 0.36 ns after the fall are
-  flagged and none after is more than 6 ps off. The aborted phases thus span 0.56 ns beyond the
-  interval, which leaves 0.19 ns to spare at 1.25 ns and is 0.06 ns too wide at 1.5 ns (signoff
-  pending, crossing-phase-sweep). The whole circuit at ss_cold (signoff sim, benches phase_a to
-  phase_d) gives its codes within 2.5 to 6.4 ps of an isolated conversion with at most one early
-  flag at the starts 2.715, 2.735, 2.745, 2.68, 2.975, 2.995, 3.07 and 0.95 ns after clk's source
-  edge; phase_a ran before the slave's keeper and the guard's two inverters were changed, phase_b
-  and phase_c before the two inverters were widened.
+  6. Attempt 5 with the slave's keeper at L = 0.25 um and two more inverters of W = 1.68 um
+     before the late latch's release (commit 04df271). In the same decks at ss_cold, 1.25 ns:
+     every stop edge up to 0.20 ns before clear's fall resets the stop latch, the three phases
+     5 ps apart beyond that give -4 to -8 ps, and the latch then fires at release (an abort);
+     start edges up to 0.36 ns after the fall are flagged and none after is more than 6 ps off.
+     The aborted phases thus spanned the interval and 0.56 ns more. Bench phase_sweep
+     (``signoff sim crossings/figslope.toml phase_sweep`` on commit 993f8b8) found no wrong or
+     locked phase at tt (worst window 10.7 ps), but at ss_cold and 1.5 ns the 11 phases with
+     the start 0.30 to 0.36 ns after clear's fall aborted, and so did the phases 2 ns away: every
+     conversion there was lost (locked_phases 21). Two phases beside them read -18.5 and
+     -15.3 ps (wrong_phases 2).
+- Fix kept: attempt 6 with the stop latch released two gates after the start latch (its master
+  by clear_d1, its slave by clear_d2, the two inverters that drive them widened to
+  W = 3.36 um). A stop edge that comes before the stop latch's release is reset, though the
+  start latch may already be free; its start came before clear's fall, so the next pair
+  converts where the latch used to fire at release and abort. Bench phase_sweep on this design
+  (``signoff sim crossings/figslope.toml phase_sweep``, each corner) finds no wrong and no
+  locked phase at tt, ss_cold and ff_hot, with worst windows of 13.1, 14.7 and 6.9 ps. At
+  1.5 ns the aborted phases run from the stop edge 0.06 ns after clear's fall to the start
+  edge 0.43 ns after it at ss_cold (1.87 ns), and span 1.76 ns at tt and 1.70 ns at ff_hot,
+  against the 2 ns that the logic moves clear's fall. The worst window at ss_cold (-14.7 ps,
+  1.25 ns) is the stop edge just before the band where the stop latch fires at release, and at
+  1.5 ns the start edges just after the guard read -14.1 ps. The whole circuit at ss_cold
+  (``signoff sim signoff/figslope.toml BENCH --corner ss_cold``) puts the two 1.5 ns benches
+  phase_e (starts 3.315 and 1.09 ns after clk's source edge) and phase_f (1.2 and 3.33 ns) at
+  7.9 and 9.0 ps from an isolated conversion, 3 codes and one early flag each. The core's area
+  grew to 33,084 um2 with the two spines of clear_d1 and clear_d2.
 - The stopped_b inverter and its twin went from W = 2 to 2.1 um: with the release chain, I1's
   window on isolated conversions at ss_cold was 0.9 ps longer than before, which the intercept at
   ss_cold (149.4 ps) could not take; at 2.1 um the window is 9 ps shorter than before the change

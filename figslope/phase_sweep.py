@@ -26,9 +26,9 @@ STEP = 5e-12
 HALF = 2e-9                  # half a clock: the logic's move of clear's fall after an abort
 PERIOD = 4e-9
 # Bands as the pin edge that meets clear's fall, against the source edge of clear: the stop
-# edge that comes while clear is high and the start edge that follows the release. The core's
-# clear fell 0.38 ns after its source edge at ss_cold in the scratch decks; 0.7 ns at 5 ps is
-# meant to cover 0.5 ns about the core's fall at each corner, which no run has checked yet.
+# edge that comes while clear is high and the start edge that follows the release. At each
+# corner they put start edges from 0.13 to 0.24 ns before the core's fall of clear to 0.47 ns
+# or more after it, and stop edges from 0.47 ns or more before it to 0.12 to 0.23 ns after it.
 BANDS = {"stop": (-0.35e-9, 0.35e-9), "start": (0.0, 0.7e-9)}
 WORKERS = 4                  # ngspice runs at a time, one thread each
 LIMIT_PS = 15

@@ -483,3 +483,86 @@ def test_short_needs_over():
     del waves["over"]
     with pytest.raises(MeasureError, match="over"):
         measure.short_figures(waves)
+
+
+# FIXED PHASES
+def phase_waves(phase_a, phase_b, earlies, reference=1.25, step=0.02):
+    """An isolated conversion at 100 ns, then conversions (start, interval, output, code) of
+    phase a after the reset's release at 360 ns and of phase b after the one at 1280 ns, each
+    with the pins' two earlier edges 4 ns apart, and early pulses at the given times."""
+    level, edge = 1.8, 0.05 * NS
+    isolated = (100.0, reference, line_out(reference), round(line_out(reference) / 4))
+    conversions = [isolated] + list(phase_a) + list(phase_b)
+    end = max(at + out for at, _, out, _ in conversions) + 40
+    time = np.arange(0, end * NS, step * NS)
+    pin_starts, pin_stops = [100.0], [100.0 + reference]
+    for at, dt, _, _ in conversions[1:]:
+        pin_starts += [at - 8, at - 4, at]
+        pin_stops += [at - 8 + dt, at - 4 + dt, at + dt]
+    strobes = [(at + out + 10) * NS for at, _, out, _ in conversions]
+    reset = np.full_like(time, level)
+    for low, high in ((0, 20), (340, 360), (1260, 1280)):
+        reset[(time >= low * NS) & (time < high * NS)] = 0.0
+    waves = {
+        "time": time,
+        "start": pulse_train(time, np.array(pin_starts) * NS, 1.9 * NS, edge, level),
+        "stop": pulse_train(time, np.array(pin_stops) * NS, 1.9 * NS, edge, level),
+        "rst_n": reset,
+        "started": pulse_train(time, [(at + 0.4) * NS for at, _, _, _ in conversions], 20 * NS, edge, level),
+        "crossed": pulse_train(time, [(at + out) * NS for at, _, out, _ in conversions], 8 * NS, edge, level),
+        "valid": pulse_train(time, strobes, 4 * NS, edge, level),
+        "early": pulse_train(time, np.array(earlies, dtype=float) * NS, 10 * NS, edge, level),
+    }
+    for bit in range(8):
+        wave = np.zeros_like(time)
+        for index, (_, _, _, code) in enumerate(conversions):
+            if code >> bit & 1:
+                stop = strobes[index + 1] if index + 1 < len(strobes) else time[-1] + 1
+                wave[(time >= strobes[index]) & (time < stop)] = level
+        waves[f"code{bit}"] = wave
+    return waves
+
+
+def phase_runs(errors_a, errors_b, dt=1.25):
+    """Conversions whose crossings lie the given input-referred errors (ps) off the line."""
+    def run(first, errors):
+        out = [line_out(dt) + 129 * error * 1e-3 for error in errors]
+        return [(first + 250 * index, dt, value, round(value / 4)) for index, value in enumerate(out)]
+    return run(400.0, errors_a), run(1320.0, errors_b)
+
+
+@pytest.mark.parametrize("order", ["a first", "b first"])
+def test_phase_known_answer_in_both_orders(order):
+    errors = ([3.0, -1.0, 2.0], [-5.0, 1.0, 0.5])
+    if order == "b first":
+        errors = errors[::-1]
+    phase_a, phase_b = phase_runs(*errors)
+    # phase a flagged once ahead of its codes, phase b once after its first code
+    figures, report = measure.phase_figures(phase_waves(phase_a, phase_b, [370.0, 1560.0]))
+    assert figures["error_ps"] == pytest.approx(5.0, abs=0.2)
+    assert figures["codes"] == 2
+    assert figures["earlies"] == 1
+    assert len(report) == 1 + 2 * (3 + 1)
+
+
+def test_phase_counts_every_early_flag_of_a_phase():
+    phase_a, phase_b = phase_runs([0.0] * 3, [0.0] * 3)
+    figures, _ = measure.phase_figures(phase_waves(phase_a, phase_b, [370.0, 600.0, 850.0]))
+    assert figures["earlies"] == 3
+    assert figures["codes"] == 1
+    assert figures["error_ps"] == pytest.approx(0.0, abs=0.2)
+
+
+def test_phase_fails_on_another_interval_a_missing_vector_or_reset():
+    phase_a, phase_b = phase_runs([0.0] * 3, [0.0] * 3, dt=1.0)
+    with pytest.raises(MeasureError, match="interval"):
+        measure.phase_figures(phase_waves(phase_a, phase_b, []))
+    phase_a, phase_b = phase_runs([0.0] * 3, [0.0] * 3)
+    waves = phase_waves(phase_a, phase_b, [])
+    del waves["early"]
+    with pytest.raises(MeasureError, match="early"):
+        measure.phase_figures(waves)
+    waves = phase_waves(phase_a, phase_b, [])
+    waves["rst_n"] = np.full_like(waves["time"], 1.8)
+    with pytest.raises(MeasureError, match="three releases"):
+        measure.phase_figures(waves)

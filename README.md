@@ -51,13 +51,13 @@ so the first conversion needs no calibration.
 | sleep | in | high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off |
 | code[7:0] | out | count from start to crossing; held until the next code |
 | valid | out | one-cycle strobe with each code; none for a conversion cut by sleep or ended by early |
-| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge), or the start edge came while the converter was being armed (up to 0.36 ns after clear's fall at the core at ss_cold); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock. Start and stop may therefore be free-running clocks: with their phase walking through clear's fall they convert within the stretch and deviation limits at every corner (bench walk, 0.3 to 1.25 ns), and at fixed phases where a stop edge meets clear's fall they give their codes within 15 ps of an isolated conversion after at most one early flag (benches phase_a to phase_d, 1.25 ns) |
+| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge), or the start edge came while the converter was being armed (up to 0.43 ns after clear's fall at the core at ss_cold); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock. Start and stop may therefore be free-running clocks: with their phase walking through clear's fall they convert within the stretch and deviation limits at every corner (bench walk, 0.3 to 1.25 ns), and at fixed phases where a stop edge meets clear's fall they give their codes within 15 ps of an isolated conversion after at most one early flag (benches phase_a to phase_f, 1.25 and 1.5 ns). At any fixed phase, the phases that abort span less than the 2 ns by which the logic moves clear's fall, up to 1.87 ns at 1.5 ns and ss_cold (bench phase_sweep of crossings/figslope.toml, outside CI) |
 | over | out | no crossing within 96 counts of start (missing or late stop); code 255 |
 | ready | out | converter armed and auto-zeroed: rises on the rising clk edge after the converter's release, once the comparator has auto-zeroed for 26 ns or more; a start at any time after ready converts within the limits (bench rearm) |
 
 ## Results
 
-The whole-circuit benches (convert, mismatch, wake, freerun, walk, phase_a to phase_d, rearm, sleep) simulate the drawn core,
+The whole-circuit benches (convert, mismatch, wake, freerun, walk, phase_a to phase_f, rearm, sleep) simulate the drawn core,
 extracted with its wiring capacitance (below, "Core layout"), and the bias as its schematic.
 The model bench fits its parameters on the extracted core too. The block benches (sources,
 comparator, startup, jitter) simulate the schematics through bench/core_schematic.spice, because
@@ -205,16 +205,17 @@ metal4 spines at typed x between the logic and the array:
   late latch and the stop-side twins of its loads, release chain, stop latch, steering
   drive), each with its NMOS in one p-tap ring and its PMOS in one n-well. The heights are typed
   so that no logic channel shares a height with the ramp and steering channels right of the
-  spines; the drawing stops with an error if one does. In each latch's channel clear_b runs at
-  the top, next to clear_m, away from the pin's clock and the master.
+  spines; the drawing stops with an error if one does. In each latch's channel the slave's
+  release line (clear_b, clear_d2) runs at the top, next to the master's (clear_m, clear_d1),
+  away from the pin's clock and the master.
 
 Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
 build/extracted/core.spice` on commit 433cfbb (the ramps' wiring is the same as on commit
-904576b), and the area from `signoff run signoff/core.toml` on the drawing with the release chain:
+904576b), and the area from `signoff run signoff/core.toml` on the present drawing:
 
 | Figure | Drawn | Aim |
 |---|---|---|
-| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 247.0 by 132.8 um, 32,818 um2 | 20,000 um2 (missed) |
+| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 249.2 by 132.8 um, 33,084 um2 | 20,000 um2 (missed) |
 | Wiring on s1a, s1b, out2, g3, o3 | 19.37, 17.73, 15.06, 8.42, 9.81 fF | 15 fF each (s1a, s1b, out2 missed) |
 | Wiring on ramp1 and ramp2, ratio | 29.57 and 217.92 fF, 7.37 | 8 within 0.5% (missed, below) |
 | Coupling to VSSA, ramp1 and ramp2, ratio | 23.30 and 197.62 fF, 8.48 | 8 |
