@@ -806,6 +806,19 @@ Ramp1's drift and the ballast
   0.5%. With the eight-fold ballast convert read a stretch factor of 137.4 at tt. This stands in
   signoff/pending as the project's own row.
 
+Slow edges on start and stop
+----------------------------
+
+- Failed: driven by a sky130_fd_sc_hd__buf_2 each, in place of 50 ohm from 50 ps edges, start
+  and stop put the intercept and the deviation at ss_cold over their limits. No bench of this
+  project drives the pins from logic cells, so no figure of that case is given here.
+- Cause: each pin carries 41.5 to 43.1 fF of wiring (5.2 fF of it to the other pin) and the
+  gates of four transistors (``signoff extract signoff/core.toml core``). A small driver at
+  ss_cold gives that load a slow edge, and the edge latches' delay then depends on the driver.
+  This was not analysed further here.
+- Fix: none in the circuit. The port table of the README and the datasheet names the drive under
+  which the rows are met, and says that buf_2 drivers fail at ss_cold.
+
 Bench notes
 -----------
 

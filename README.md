@@ -45,7 +45,7 @@ so the first conversion needs no calibration.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VPWR, VGND | supply | logic supply, the same supply as VDDA at separate pins, joined within 50 mV |
-| start, stop | in | rising edges bound dT, caught by edge latches, so pulses of 1 ns or more serve |
+| start, stop | in | rising edges bound dT, caught by edge latches, so pulses of 1 ns or more serve. In the extraction of the drawn core (signoff extract signoff/core.toml core) start carries 43.1 fF of wiring and stop 41.5 fF, 5.2 fF of it between the two, and each pin drives the gates of four transistors (W = 1.68 um, L = 0.15 and 0.18 um). The rows are met with each pin driven through 50 Ω from edges of 50 ps, as the benches drive them; with sky130_fd_sc_hd__buf_2 drivers the intercept and deviation at ss_cold are over their limits (failing). |
 | clk | in | 250 MHz counting clock; must run through sleep and wake |
 | rst_n | in | asynchronous reset of the logic, active low |
 | sleep | in | high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off |
