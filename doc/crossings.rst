@@ -497,11 +497,13 @@ benches use the schematics, bench/core_schematic.spice):
   phase_sweep of crossings/figslope.toml, the core and bias with clear from a buf_2 as the logic
   drives it, the pins stepped by 5 ps a cycle at 0.3, 0.7, 1.25 and 1.5 ns, rows
   phase_sweep_wrong and phase_sweep_locked): ``signoff sim crossings/figslope.toml
-  phase_sweep --corner C`` on the present design at tt, ss_cold and ff_hot. No phase is wrong
-  and none locked; the worst windows are 13.1, 14.7 and 6.9 ps against 15 ps, and at 1.5 ns the
-  aborted phases span 1.76, 1.87 and 1.70 ns against the 2 ns by which the logic moves clear's
-  fall. The earlier design's run and the change are in doc/failures.rst ("Free-running pins at
-  a fixed phase").
+  phase_sweep --corner C`` on the present design at tt, ss_cold and ff_hot. At ss_cold and
+  1.5 ns the aborted phases span 2.06 ns, more than the 2 ns by which the logic moves clear's
+  fall, so 21 phases lock (the starts 0.30 to 0.36 ns after clear's fall and their twins 2 ns
+  away) and give no code, and two beside them read -18.5 and -15.3 ps (failing,
+  signoff/pending crossing-phase-sweep). At tt no phase is wrong and none locked (worst window
+  10.7 ps); at ff_hot none either (worst 8.5 ps). The attempts are in doc/failures.rst ("Free-running pins at a
+  fixed phase").
 
 Not run
 -------

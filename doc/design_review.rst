@@ -336,8 +336,8 @@ means that the test comes later and is listed in signoff/pending.
    * - Fixed phase
      - A stop edge just before clear's fall left its latch half set: short codes or none.
      - serious
-     - Release chain: start latch, stop latch two gates later, then the guard; regenerative
-       master; stronger slave keeper.
+     - Release chain, masters before slaves; regenerative master; stronger slave keeper; later
+       guard. At 1.5 ns and ss_cold 55 ps of phases still lock (pending).
      - benches phase_a to phase_f; phase_sweep (crossings)
    * - Short at ff, R high
      - 0.1 and 0.12 ns read over at ff, 1.98 V, 105 C with R and C high.

@@ -22,6 +22,10 @@ core extracted into the whole-circuit benches; the others from the run named.
        ss_cold (stretch met at tt and ss_cold, intercept at tt)
      - two for the spread (below, "Spread of the stretch factor over mismatch"); ramp1's pedestal
        at four widths (below, "Ramp1's pedestal and the comparator's delay")
+   * - phase_sweep at 1.5 ns, ss_cold (crossings/figslope.toml)
+     - 21 phases locked with no code, two more at -18.5 and -15.3 ps
+     - eight (below, "Free-running pins at a fixed phase"); the last two met it at ss_cold
+       and missed the supply current at 4 MS/s
    * - bias_wake at ff_hot
      - 50.6 ns against 45 ns
      - three (below, "Wake of the source gate")
@@ -631,22 +635,33 @@ Free-running pins at a fixed phase
      the start 0.30 to 0.36 ns after clear's fall aborted, and so did the phases 2 ns away: every
      conversion there was lost (locked_phases 21). Two phases beside them read -18.5 and
      -15.3 ps (wrong_phases 2).
-- Fix kept: attempt 6 with the stop latch released two gates after the start latch (its master
-  by clear_d1, its slave by clear_d2, the two inverters that drive them widened to
-  W = 3.36 um). A stop edge that comes before the stop latch's release is reset, though the
-  start latch may already be free; its start came before clear's fall, so the next pair
-  converts where the latch used to fire at release and abort. Bench phase_sweep on this design
-  (``signoff sim crossings/figslope.toml phase_sweep``, each corner) finds no wrong and no
-  locked phase at tt, ss_cold and ff_hot, with worst windows of 13.1, 14.7 and 6.9 ps. At
-  1.5 ns the aborted phases run from the stop edge 0.06 ns after clear's fall to the start
-  edge 0.43 ns after it at ss_cold (1.87 ns), and span 1.76 ns at tt and 1.70 ns at ff_hot,
-  against the 2 ns that the logic moves clear's fall. The worst window at ss_cold (-14.7 ps,
-  1.25 ns) is the stop edge just before the band where the stop latch fires at release, and at
-  1.5 ns the start edges just after the guard read -14.1 ps. The whole circuit at ss_cold
-  (``signoff sim signoff/figslope.toml BENCH --corner ss_cold``) puts the two 1.5 ns benches
-  phase_e (starts 3.315 and 1.09 ns after clk's source edge) and phase_f (1.2 and 3.33 ns) at
-  7.9 and 9.0 ps from an isolated conversion, 3 codes and one early flag each. The core's area
-  grew to 33,084 um2 with the two spines of clear_d1 and clear_d2.
+  7. Attempt 6 with the stop latch released two gates after the start latch (its master by
+     clear_d1, its slave by clear_d2, the two inverters that drive them widened to
+     W = 3.36 um, commit e35f4a3). A stop edge before the stop latch's release is reset, and
+     its start came before clear's fall, so the next pair converts. Bench phase_sweep found no
+     wrong and no locked phase at tt, ss_cold and ff_hot (worst windows 13.1, 14.7 and 6.9 ps),
+     and at 1.5 ns the aborted phases spanned 1.76, 1.87 and 1.70 ns. In ``.ci/run`` on a clean
+     clone of commit 893d84d every row of benches phase_a to phase_f was met at every corner,
+     but the analog supply current at 4 MS/s read 200.68 uA at tt against 200 uA: clear_d1 and
+     clear_d2 reach the stop latch on two spines, and their wiring and the wider inverters
+     switch with every conversion. The design before it reads 199.87 uA (``signoff sim
+     signoff/figslope.toml convert --corner tt`` on commit 993f8b8).
+  8. Attempt 7 with the release inverters of clear_m, clear_b and clear_d1 at half width, as
+     each now drives one latch: 200.26 uA at tt (same command), and clear_m and clear_b came
+     so much later that the guard ran past 0.47 ns after clear's fall at ss_cold, beyond the
+     sweep's band.
+- Kept: attempt 6, the design of commit 04df271. At ss_cold the aborted phases span the
+  interval and 0.56 ns more, so at 1.5 ns a band of about 55 ps of phases loses every
+  conversion (bench phase_sweep: locked_phases 21 and wrong_phases 2 at ss_cold, none at tt
+  and ff_hot), which stands in signoff/pending (crossing-phase-sweep). Benches phase_e and
+  phase_f were meant to put that band into CI at 1.5 ns, with clear's fall at the core taken
+  0.77 ns after clk's source edge as the whole circuit showed at 1.25 ns. On this design they
+  give codes within 3.0 to 8.6 ps with one early flag at every corner (``signoff sim
+  signoff/figslope.toml BENCH --corner C``), and at ss_cold starts from 0.96 to 1.26 ns after
+  clk's source edge in 20 ps steps all convert with no early flag (copies of phase_e). The band
+  has thus not been found in the whole circuit, and the two benches stay as rows of 1.5 ns
+  phases near clear's fall. A release of the stop latch that costs no supply current at 4 MS/s
+  has not been found.
 - The stopped_b inverter and its twin went from W = 2 to 2.1 um: with the release chain, I1's
   window on isolated conversions at ss_cold was 0.9 ps longer than before, which the intercept at
   ss_cold (149.4 ps) could not take; at 2.1 um the window is 9 ps shorter than before the change
@@ -812,7 +827,7 @@ Slow edges on start and stop
 - Failed: driven by a sky130_fd_sc_hd__buf_2 each, in place of 50 ohm from 50 ps edges, start
   and stop put the intercept and the deviation at ss_cold over their limits. No bench of this
   project drives the pins from logic cells, so no figure of that case is given here.
-- Cause: each pin carries 41.5 to 43.1 fF of wiring (5.2 fF of it to the other pin) and the
+- Cause: each pin carries 42.1 to 42.5 fF of wiring (5.0 fF of it to the other pin) and the
   gates of four transistors (``signoff extract signoff/core.toml core``). A small driver at
   ss_cold gives that load a slow edge, and the edge latches' delay then depends on the driver.
   This was not analysed further here.

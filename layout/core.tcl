@@ -667,7 +667,7 @@ set logic {
     chain {Xsources/Xrelease*/*}
           {VSSA clear Xsources/clear_n Xsources/clear_m Xsources/clear_b Xsources/clear_d1 Xsources/clear_d2 Xsources/clear_gm Xsources/clear_gb VDDA}
     stop {Xsources/Xstop_latch/* Xsources/Xstopped_b/*}
-          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/Xstop_latch/lower Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop Xsources/awake Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA Xsources/clear_d1 Xsources/clear_d2}
+          {VSSA Xsources/Xstop_latch/Xclk_b/mid Xsources/Xstop_latch/s2 Xsources/Xstop_latch/s1 Xsources/Xstop_latch/lower Xsources/stopped_b Xsources/stop_q Xsources/Xstop_latch/slave_b Xsources/Xstop_latch/master_b Xsources/Xstop_latch/master Xsources/Xstop_latch/ck Xsources/Xstop_latch/ck_b stop Xsources/awake Xsources/Xstop_latch/s3 Xsources/Xstop_latch/q1 Xsources/Xstop_latch/q2 VDDA Xsources/clear_m Xsources/clear_b}
     drive {Xsources/Xon1_b/* Xsources/Xon1_twin/* Xsources/XTN Xsources/XTP Xsources/Xon1/* Xsources/XMRD Xsources/XMRU Xsources/XMDD Xsources/XMDU Xsources/XMRP Xsources/XMDP Xsources/Xgate_ramp2/* Xsources/Xgate_dump2/*}
           {VSSA Xsources/Xon1_b/mid Xsources/Xon1_twin/mid Xsources/on1_twin Xsources/stop_q Xsources/Xgate_ramp2/mid Xsources/Xgate_dump2/mid Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/on1_d Xsources/on1 Xsources/on1_b Xsources/start_q Xsources/stopped_b stopped Xsources/awake Xsources/gate_ramp2 Xsources/gate_dump2 VDDA}
 }
@@ -710,7 +710,7 @@ foreach {name patterns nets} $logic {
 
 # RAMPS, STEERING AND SOURCE UNITS
 set spine_nets {VSSA VDDA Xsources/s1 Xsources/s2 Xsources/gate_ramp1 Xsources/gate_dump1 Xsources/gate_ramp2
-    Xsources/gate_dump2 Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held Xsources/too_close_b start stop Xsources/clear_m Xsources/clear_b Xsources/clear_d1 Xsources/clear_d2 Xsources/clear_gm Xsources/clear_gb}
+    Xsources/gate_dump2 Xsources/awake Xsources/start_q Xsources/stop_q Xsources/stopped_b stopped clear sleep_held Xsources/too_close_b start stop Xsources/clear_m Xsources/clear_b Xsources/clear_gm Xsources/clear_gb}
 set spine_pitch 200
 set ax [expr {$logic_right + 1700 + [llength $spine_nets] * $spine_pitch}]
 lassign [draw_array $ax $ay] array_box ramp2_x ramp1_x reset_x reset_y

@@ -83,11 +83,10 @@ XMPKS slave_b q VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 
 .subckt sources start stop clear sleep_held source_gate ramp1 ramp2 started stopped stop_first ramp_reset VDDA VSSA
 
 * EDGE LATCHES
-* Identical cells with identical loads, so the start-to-stop skew is a constant. The stop latch is
-* released two gates after the start latch (see RELEASE).
+* Identical cells with identical loads, so the start-to-stop skew is a constant.
 Xawake sleep_held awake VDDA VSSA sources_inv
 Xstart_latch start clear_m clear_b awake start_q VDDA VSSA sources_latch
-Xstop_latch stop clear_d1 clear_d2 awake stop_q VDDA VSSA sources_latch
+Xstop_latch stop clear_m clear_b awake stop_q VDDA VSSA sources_latch
 
 Xstopped_b stop_q stopped_b VDDA VSSA sources_inv wn=2.1 wp=4.2 $ its delay lengthens the on pulse, so a 0.1 ns interval still swings the steering gate at ss_cold; at 2 um the intercept at ss_cold passed 150 ps
 Xstarted_b start_q started_b VDDA VSSA sources_inv wn=2.1 wp=4.2 $ load twin of stopped_b
@@ -102,27 +101,24 @@ Xstop_first stop_first_b too_close_b stop_first VDDA VSSA sources_nand2
 
 * RELEASE
 * clear's edge from the logic is slow, so it drives one gate, and the latches are released by
-* this chain: the start latch's master by clear_m and its slave by clear_b a gate later, the stop
-* latch's master and slave two gates after those, and the late latch's two gates after the stop
-* latch's. A stop edge before the stop latch's release is reset, though the start latch may
-* already be free; its start came before clear's fall, so nothing is lost, and the next pair
-* converts in place of an abort.
+* this chain: the edge latches' masters by clear_m and their slaves by clear_b a gate later, then
+* the late latch's master and slave four gates after those.
 Xrelease1 clear clear_n VDDA VSSA sources_inv wn=1.68 wp=3.36
-Xrelease2 clear_n clear_m VDDA VSSA sources_inv wn=3.36 wp=6.72 $ a master gate and a spine
-Xrelease3 clear_m clear_b VDDA VSSA sources_inv wn=6.72 wp=13.44 $ a slave and a spine; clear_b must be at VDDA soon after its edge, or an edge just after the release is caught a few ps late
-Xrelease4 clear_b clear_d1 VDDA VSSA sources_inv wn=3.36 wp=6.72 $ the stop latch's master and a spine
-Xrelease5 clear_d1 clear_d2 VDDA VSSA sources_inv wn=3.36 wp=6.72 $ the stop latch's slave and a spine
+Xrelease2 clear_n clear_m VDDA VSSA sources_inv wn=3.36 wp=6.72 $ two master gates and a spine
+Xrelease3 clear_m clear_b VDDA VSSA sources_inv wn=6.72 wp=13.44 $ two slaves and a spine; clear_b must be at VDDA soon after its edge, or an edge just after the release is caught a few ps late
+Xrelease4 clear_b clear_d1 VDDA VSSA sources_inv wn=1.68 wp=3.36 $ two gates that put the late latch's release past clear_b's last few mV
+Xrelease5 clear_d1 clear_d2 VDDA VSSA sources_inv wn=1.68 wp=3.36
 Xrelease6 clear_d2 clear_gm VDDA VSSA sources_inv wn=1.68 wp=3.36 $ the late latch's master and a spine
 Xrelease7 clear_gm clear_gb VDDA VSSA sources_inv wn=1.68 wp=3.36 $ its slave and a spine
 
 * ARMING GUARD
 * A pin edge that comes just after the slaves' release is caught late, by up to about 1 ns at
-* ss_cold. A late copy of the start latch is released four gates after the start latch. When
+* ss_cold. A late copy of the start latch is released four gates after the edge latches. When
 * the start latch fires first, its edge came before the late latch's release, and the guard's
 * arbiter pulls too_close_b low. The logic takes it as a stop ahead of start: that conversion
 * gives no code, and clear's next fall moves by half a clock. From the latest stop edge that a
 * latch still resets to the end of the guard must be less than 0.5 ns, or a 1.5 ns interval of
-* free-running start and stop could find both release phases aborted.
+* free-running start and stop can find both release phases aborted. It is 0.56 ns at ss_cold.
 Xstart_late start clear_gm clear_gb awake late_q VDDA VSSA sources_flag
 Xstart_delay1 start_q start_delay1 VDDA VSSA sources_inv
 Xstart_delay start_delay1 start_delay VDDA VSSA sources_inv $ behind the late latch on an edge that both latches catch

@@ -45,13 +45,13 @@ so the first conversion needs no calibration.
 |---|---|---|
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VPWR, VGND | supply | logic supply, the same supply as VDDA at separate pins, joined within 50 mV |
-| start, stop | in | rising edges bound dT, caught by edge latches, so pulses of 1 ns or more serve. In the extraction of the drawn core (signoff extract signoff/core.toml core) start carries 43.1 fF of wiring and stop 41.5 fF, 5.2 fF of it between the two, and each pin drives the gates of four transistors (W = 1.68 um, L = 0.15 and 0.18 um). The rows are met with each pin driven through 50 Ω from edges of 50 ps, as the benches drive them; with sky130_fd_sc_hd__buf_2 drivers the intercept and deviation at ss_cold are over their limits (failing). |
+| start, stop | in | rising edges bound dT, caught by edge latches, so pulses of 1 ns or more serve. In the extraction of the drawn core (signoff extract signoff/core.toml core) start carries 42.5 fF of wiring and stop 42.1 fF, 5.0 fF of it between the two, and each pin drives the gates of four transistors (W = 1.68 um, L = 0.15 and 0.18 um). The rows are met with each pin driven through 50 Ω from edges of 50 ps, as the benches drive them; with sky130_fd_sc_hd__buf_2 drivers the intercept and deviation at ss_cold are over their limits (failing). |
 | clk | in | 250 MHz counting clock; must run through sleep and wake |
 | rst_n | in | asynchronous reset of the logic, active low |
 | sleep | in | high is power-down; sets a flag in the logic asynchronously, and the OR of pin and flag (sleep_held) clamps the bias and turns the steering off |
 | code[7:0] | out | count from start to crossing; held until the next code |
 | valid | out | one-cycle strobe with each code; none for a conversion cut by sleep or ended by early |
-| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge), or the start edge came while the converter was being armed (up to 0.43 ns after clear's fall at the core at ss_cold); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock. Start and stop may therefore be free-running clocks: with their phase walking through clear's fall they convert within the stretch and deviation limits at every corner (bench walk, 0.3 to 1.25 ns), and at fixed phases where a stop edge meets clear's fall they give their codes within 15 ps of an isolated conversion after at most one early flag (benches phase_a to phase_f, 1.25 and 1.5 ns). At any fixed phase, the phases that abort span less than the 2 ns by which the logic moves clear's fall, up to 1.87 ns at 1.5 ns and ss_cold (bench phase_sweep of crossings/figslope.toml, outside CI) |
+| early | out | the stop latch fired before the start latch (a stop ahead of its start, as when the converter arms between a start edge and its stop edge), or the start edge came while the converter was being armed (up to 0.36 ns after clear's fall at the core at ss_cold); that conversion gives no code and no valid, early stays high until the next code, and each such conversion moves the fall of clear, which arms the converter, by half a clock. Start and stop may therefore be free-running clocks: with their phase walking through clear's fall they convert within the stretch and deviation limits at every corner (bench walk, 0.3 to 1.25 ns), and at fixed phases where a stop edge meets clear's fall they give their codes within 15 ps of an isolated conversion after at most one early flag (benches phase_a to phase_d at 1.25 ns, phase_e and phase_f at 1.5 ns). In the core with clear driven as the logic drives it, at 1.5 ns and ss_cold, a band of phases about 55 ps wide gives no code at all, because the phases that abort span 2.06 ns there, more than the 2 ns by which the logic moves clear's fall (bench phase_sweep of crossings/figslope.toml, outside CI; failing, signoff/pending) |
 | over | out | no crossing within 96 counts of start (missing or late stop); code 255 |
 | ready | out | converter armed and auto-zeroed: rises on the rising clk edge after the converter's release, once the comparator has auto-zeroed for 26 ns or more; a start at any time after ready converts within the limits (bench rearm) |
 
@@ -73,8 +73,11 @@ bench's conversion B started while clear was still held, and the fault's patch n
 both were mended on the next commit, whose design is the same. The edge latches' release chain
 came after that run (doc/failures.rst, "Free-running pins at a fixed phase"): on scratch decks at
 ss_cold it shortens I1's window on isolated conversions by 9 ps, so the intercepts and the rows
-that follow I1's window differ by a few ps on the present design. The fixed-phase rows come from
-`signoff sim` at ss_cold during that change; doc/failures.rst names the design each ran on.
+that follow I1's window differ by a few ps on the present design, and the supply current at
+4 MS/s reads 199.87 uA at tt (`signoff sim signoff/figslope.toml convert --corner tt`). The
+fixed-phase rows of phase_a to phase_d come from `signoff sim` at ss_cold during that change
+(doc/failures.rst names the design each ran on), and those of phase_e and phase_f from `signoff
+sim` at each corner on the present design.
 doc/datasheet.rst holds the same run's figures with plots. The limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
@@ -100,6 +103,8 @@ rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss
 | Starts 1 ns after ready without a valid code | 0 | 0 | 0 | 0 | rearm |
 | Start and stop free-running at clk's period, 1.25 ns, two fixed phases a bench: codes against an isolated conversion, input-referred | 15 ps | | 2.5, 3.0, 6.4, 5.0 ps | | phase_a to phase_d |
 | Valid codes after the last early flag; early flags, worse phase of each bench | at least 2; 1 | | 3, 3, 3, 3; 0, 0, 1, 1 | | phase_a to phase_d |
+| The same at 1.5 ns: codes against an isolated conversion, input-referred | 15 ps | 3.0, 3.6 ps | 8.6, 7.0 ps | 7.2, 7.2 ps | phase_e, phase_f |
+| Valid codes after the last early flag; early flags, worse phase of each bench | at least 2; 1 | 3, 3; 1, 1 | 3, 3; 1, 1 | 3, 3; 1, 1 | phase_e, phase_f |
 | Analog supply current in power-down, start and stop at 250 MHz | 1 uA | 0.057 uA | 0.157 uA | 0.056 uA | sleep |
 | Analog supply current at 4 MS/s | 200 uA at tt | 197.8 uA | 161.0 uA | 248.0 uA (not judged) | convert |
 | Bias within 1% after supply ramp or release | 100 ns | 49.5 ns | 54.5 ns | 51.2 ns | startup |
@@ -205,17 +210,16 @@ metal4 spines at typed x between the logic and the array:
   late latch and the stop-side twins of its loads, release chain, stop latch, steering
   drive), each with its NMOS in one p-tap ring and its PMOS in one n-well. The heights are typed
   so that no logic channel shares a height with the ramp and steering channels right of the
-  spines; the drawing stops with an error if one does. In each latch's channel the slave's
-  release line (clear_b, clear_d2) runs at the top, next to the master's (clear_m, clear_d1),
-  away from the pin's clock and the master.
+  spines; the drawing stops with an error if one does. In each latch's channel clear_b runs at
+  the top, next to clear_m, away from the pin's clock and the master.
 
 Figures from `signoff extract signoff/core.toml core` and `python3 layout/ramp_figures.py
 build/extracted/core.spice` on commit 433cfbb (the ramps' wiring is the same as on commit
-904576b), and the area from `signoff run signoff/core.toml` on the present drawing:
+904576b), and the area from `signoff run signoff/core.toml` on the drawing with the release chain:
 
 | Figure | Drawn | Aim |
 |---|---|---|
-| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 249.2 by 132.8 um, 33,084 um2 | 20,000 um2 (missed) |
+| Core, width by height (`signoff run signoff/core.toml`, figure core.area_um2) | 247.0 by 132.8 um, 32,818 um2 | 20,000 um2 (missed) |
 | Wiring on s1a, s1b, out2, g3, o3 | 19.37, 17.73, 15.06, 8.42, 9.81 fF | 15 fF each (s1a, s1b, out2 missed) |
 | Wiring on ramp1 and ramp2, ratio | 29.57 and 217.92 fF, 7.37 | 8 within 0.5% (missed, below) |
 | Coupling to VSSA, ramp1 and ramp2, ratio | 23.30 and 197.62 fF, 8.48 | 8 |
