@@ -78,7 +78,10 @@ that follow I1's window differ by a few ps on the present design, and the supply
 fixed-phase rows of phase_a to phase_d come from `signoff sim` at ss_cold during that change
 (doc/failures.rst names the design each ran on), and those of phase_e and phase_f from `signoff
 sim` at each corner on the present design.
-doc/datasheet.rst holds the figures and plots of `.ci/run` on a clean clone of commit 893d84d, whose later release of the stop latch was not kept because its supply current at 4 MS/s read 200.68 uA at tt; the datasheet marks that row missed, which the present circuit meets (199.87 uA above). The limits are the specification's;
+doc/datasheet.rst holds the figures and plots of `.ci/run` on a clean clone of commit 893d84d, whose
+later release of the stop latch was not kept because its supply current at 4 MS/s read 200.68 uA at
+tt; the datasheet marks that row missed, which the present circuit meets (199.87 uA above). The
+limits are the specification's;
 rows marked "missed" stand in signoff/pending. Corners: tt is 1.8 V and 27 C, ss_cold is ss at
 1.62 V and 0 C with high R and C, ff_hot is ff at 1.98 V and 105 C with low R and C.
 
