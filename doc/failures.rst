@@ -653,7 +653,12 @@ Free-running pins at a fixed phase
 - Kept: attempt 6, the design of commit 04df271. At ss_cold the aborted phases span the
   interval and 0.56 ns more, so at 1.5 ns a band of about 55 ps of phases loses every
   conversion (bench phase_sweep: locked_phases 21 and wrong_phases 2 at ss_cold, none at tt
-  and ff_hot), which stands in signoff/pending (crossing-phase-sweep). Benches phase_e and
+  and ff_hot), which stands in signoff/pending (crossing-phase-sweep). At ss_cold the whole
+  circuit (signoff sim, benches phase_a to phase_d) gives its codes within 2.5 to 6.4 ps of an
+  isolated conversion with at most one early flag at the starts 2.715, 2.735, 2.745, 2.68,
+  2.975, 2.995, 3.07 and 0.95 ns after clk's source edge; phase_a ran before the slave's keeper
+  and the guard's two inverters were changed, phase_b and phase_c before the two inverters were
+  widened. Benches phase_e and
   phase_f were meant to put that band into CI at 1.5 ns, with clear's fall at the core taken
   0.77 ns after clk's source edge as the whole circuit showed at 1.25 ns. On this design they
   give codes within 3.0 to 8.6 ps with one early flag at every corner (``signoff sim
