@@ -24,8 +24,8 @@ core extracted into the whole-circuit benches; the others from the run named.
        at four widths (below, "Ramp1's pedestal and the comparator's delay")
    * - phase_sweep at 1.5 ns, ss_cold (crossings/figslope.toml)
      - 21 phases locked with no code, two more at -18.5 and -15.3 ps
-     - eight (below, "Free-running pins at a fixed phase"); the last two met it at ss_cold
-       and missed the supply current at 4 MS/s
+     - nine (below, "Free-running pins at a fixed phase"); the last three released the stop
+       latch later and missed the supply current at 4 MS/s
    * - bias_wake at ff_hot
      - 50.6 ns against 45 ns
      - three (below, "Wake of the source gate")
@@ -650,6 +650,13 @@ Free-running pins at a fixed phase
      each now drives one latch: 200.26 uA at tt (same command), and clear_m and clear_b came
      so much later that the guard ran past 0.47 ns after clear's fall at ss_cold, beyond the
      sweep's band.
+  9. Attempt 7 with the release inverters of clear_d1 to clear_gb drawn in the stop latch's
+     group, so that clear_d1 and clear_d2 need no spine (clear_b's and the late latch's
+     spines run to that group instead), at W = 1.68 um: 12.8 fF more wiring on the release
+     nets than attempt 6 (against 35.5 fF for attempt 7), and 200.21 uA at tt with the intercept
+     there at 89.5 ps (``signoff sim signoff/figslope.toml convert --corner tt`` on a copy). Bench
+     phase_sweep at ss_cold found no locked phase but one wrong at 1.5 ns (-22.2 ps, the stop
+     edge where the stop latch is last reset), and the guard ran past 0.47 ns. Not committed.
 - Kept: attempt 6, the design of commit 04df271. At ss_cold the aborted phases span the
   interval and 0.56 ns more, so at 1.5 ns a band of about 55 ps of phases loses every
   conversion (bench phase_sweep: locked_phases 21 and wrong_phases 2 at ss_cold, none at tt
