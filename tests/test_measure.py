@@ -486,40 +486,18 @@ def test_short_needs_over():
 
 
 # FIXED PHASES
-def phase_waves(phase_a, phase_b, earlies, reference=1.25, step=0.02):
+def phase_waves(phase_a, phase_b, earlies, reference=1.25):
     """An isolated conversion at 100 ns, then conversions (start, interval, output, code) of
     phase a after the reset's release at 360 ns and of phase b after the one at 1280 ns, each
-    with the pins' two earlier edges 4 ns apart, and early pulses at the given times."""
-    level, edge = 1.8, 0.05 * NS
+    as in walk_waves, and early pulses at the given times."""
     isolated = (100.0, reference, line_out(reference), round(line_out(reference) / 4))
-    conversions = [isolated] + list(phase_a) + list(phase_b)
-    end = max(at + out for at, _, out, _ in conversions) + 40
-    time = np.arange(0, end * NS, step * NS)
-    pin_starts, pin_stops = [100.0], [100.0 + reference]
-    for at, dt, _, _ in conversions[1:]:
-        pin_starts += [at - 8, at - 4, at]
-        pin_stops += [at - 8 + dt, at - 4 + dt, at + dt]
-    strobes = [(at + out + 10) * NS for at, _, out, _ in conversions]
+    waves = walk_waves([isolated] + list(phase_a) + list(phase_b))
+    time, level = waves["time"], 1.8
     reset = np.full_like(time, level)
     for low, high in ((0, 20), (340, 360), (1260, 1280)):
         reset[(time >= low * NS) & (time < high * NS)] = 0.0
-    waves = {
-        "time": time,
-        "start": pulse_train(time, np.array(pin_starts) * NS, 1.9 * NS, edge, level),
-        "stop": pulse_train(time, np.array(pin_stops) * NS, 1.9 * NS, edge, level),
-        "rst_n": reset,
-        "started": pulse_train(time, [(at + 0.4) * NS for at, _, _, _ in conversions], 20 * NS, edge, level),
-        "crossed": pulse_train(time, [(at + out) * NS for at, _, out, _ in conversions], 8 * NS, edge, level),
-        "valid": pulse_train(time, strobes, 4 * NS, edge, level),
-        "early": pulse_train(time, np.array(earlies, dtype=float) * NS, 10 * NS, edge, level),
-    }
-    for bit in range(8):
-        wave = np.zeros_like(time)
-        for index, (_, _, _, code) in enumerate(conversions):
-            if code >> bit & 1:
-                stop = strobes[index + 1] if index + 1 < len(strobes) else time[-1] + 1
-                wave[(time >= strobes[index]) & (time < stop)] = level
-        waves[f"code{bit}"] = wave
+    waves["rst_n"] = reset
+    waves["early"] = pulse_train(time, np.array(earlies, dtype=float) * NS, 10 * NS, 0.05 * NS, level)
     return waves
 
 
